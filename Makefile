@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out signoff/wip_%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
-DECKS := top transfer offset ripple hold power capture
+DECKS := top transfer offset ripple hold droop power capture
 VENV := build/venv
 
 .PHONY: all decks decks-check test check signoff corners stretch capture crossings clean
@@ -38,7 +38,7 @@ check: decks-check test signoff
 
 # Every bench at the three corners, one at a time, while designing
 corners:
-	@for bench in top transfer offset ripple hold power stability sampler pump pfd; do \
+	@for bench in top transfer offset ripple hold droop power stability sampler pump pfd; do \
 	  for corner in tt slow fast; do $(SIGNOFF) sim signoff/ankjit.toml $$bench --corner $$corner; done; done
 
 # Stretch rows (500 MHz clocks) at the slow and fast corners; CI prints them at tt only

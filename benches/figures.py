@@ -138,9 +138,15 @@ def ripple(samples, readings):
 def hold(samples, readings):
     settled = need(readings, "v_40ns", "reading")
     final = need(readings, "v_final", "reading")
+    need(readings, "opened", "reading")
+    return {"settle_mv": abs(settled - final) * 1e3}
+
+
+def droop(samples, readings):
+    start = need(readings, "v_start", "reading")
     later = need(readings, "v_1us", "reading")
     need(readings, "opened", "reading")
-    return {"settle_mv": abs(settled - final) * 1e3, "droop_mv": abs(later - final) * 1e3}
+    return {"droop_mv": abs(later - start) * 1e3}
 
 
 def power(samples, readings):
@@ -254,7 +260,7 @@ def pfd(samples, readings):
 
 
 BENCHES = {"transfer": transfer, "top": top, "offset": offset, "ripple": ripple,
-           "hold": hold, "power": power, "sampler": sampler, "pfd": pfd}
+           "hold": hold, "droop": droop, "power": power, "sampler": sampler, "pfd": pfd}
 
 
 def figures_for(bench, text):

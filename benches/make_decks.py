@@ -208,31 +208,36 @@ def ripple():
     return text + control(read_lines(reads))
 
 
-def hold():
-    # Four cycles at -skew, then the +skew sample is held to the end while vx
-    # keeps running at -skew behind the open switch.
-    cycles = 620
-    skews = ["-skew"] * 4 + ["skew"] + ["-skew"] * (cycles - 5)
+def kept_sample(title, length, reads):
+    """Four cycles at -skew, then the +skew sample is kept to the end while vx
+    keeps running at -skew behind the open switch. reads is [(name, delay
+    after the hold switch opens)]."""
+    cycles = int(length / 2e-9) + 8
+    skews = ["-skew"] * 4 + ["skew"] + ["-skew"] * cycles
     changes = [(f"{seconds(START)}+4*tclk-tclk/2", 1)]
-    text = header("Ankjit held output bench", "Vfine fine_src 0 0")
+    text = header(title, "Vfine fine_src 0 0")
     text += meas_source(skews) + "\n"
     text += level_source("Vhold", "hold_src", changes) + "\n"
-    text += f".tran 10p {{{seconds(START)}+4*tclk+1.2e-6}} 0 {seconds(MAX_STEP)}\n"
-    lines = [
-        "let t = start + 4*tc",
-        "meas tran opened when v(xdut.trk)=0.9 fall=1 from=$&t",
-        "let t = opened + 40e-9",
-        "meas tran settled find v(vout) at=$&t",
-        "let t = opened + 150e-9",
-        "meas tran final find v(vout) at=$&t",
-        "let t = opened + 1150e-9",
-        "meas tran drooped find v(vout) at=$&t",
-        'echo "reading opened $&opened"',
-        'echo "reading v_40ns $&settled"',
-        'echo "reading v_final $&final"',
-        'echo "reading v_1us $&drooped"',
-    ]
+    text += f".tran 10p {{{seconds(START)}+4*tclk+{seconds(length)}}} 0 {seconds(MAX_STEP)}\n"
+    lines = ["let t = start + 4*tc",
+             "meas tran opened when v(xdut.trk)=0.9 fall=1 from=$&t",
+             'echo "reading opened $&opened"']
+    for name, delay in reads:
+        lines += [f"let t = opened + {seconds(delay)}",
+                  f"meas tran {name} find v(vout) at=$&t",
+                  f'echo "reading {name} $&{name}"']
     return text + control(lines)
+
+
+def hold():
+    # Ends about 100 ns after the sample; droop has its own deck.
+    return kept_sample("Ankjit held output bench", 100e-9,
+                       [("v_40ns", 40e-9), ("v_final", 95e-9)])
+
+
+def droop():
+    return kept_sample("Ankjit held output droop bench", 1.1e-6,
+                       [("v_start", 50e-9), ("v_1us", 1050e-9)])
 
 
 def power():
@@ -278,7 +283,7 @@ def capture():
 
 
 BENCHES = {"top": top, "transfer": transfer, "offset": offset,
-           "ripple": ripple, "hold": hold, "power": power, "capture": capture}
+           "ripple": ripple, "hold": hold, "droop": droop, "power": power, "capture": capture}
 
 
 def main(argv):

@@ -162,16 +162,30 @@ def test_ripple_missing_calibration():
 
 # HOLD
 
-def test_hold_settle_and_droop():
-    readings = [("opened", 1e-7), ("v_40ns", 1.0615), ("v_final", 1.0600), ("v_1us", 1.0588)]
+def test_hold_settle():
+    readings = [("opened", 1e-7), ("v_40ns", 1.0585), ("v_final", 1.0600)]
     result = figures.figures_for("hold", log_of([], readings))
     assert result["settle_mv"] == pytest.approx(1.5, rel=1e-6)
-    assert result["droop_mv"] == pytest.approx(1.2, rel=1e-6)
+    assert "droop_mv" not in result
 
 
 def test_hold_missing_reading():
     with pytest.raises(figures.FigureError):
         figures.figures_for("hold", log_of([], [("opened", 1e-7), ("v_40ns", 1.0)]))
+
+
+def test_droop_either_direction():
+    for start, later in ((1.0600, 1.0588), (1.0588, 1.0600)):
+        readings = [("opened", 1e-7), ("v_start", start), ("v_1us", later)]
+        result = figures.figures_for("droop", log_of([], readings))
+        assert result["droop_mv"] == pytest.approx(1.2, rel=1e-6)
+
+
+def test_droop_missing_or_garbled_reading():
+    with pytest.raises(figures.FigureError):
+        figures.figures_for("droop", log_of([], [("opened", 1e-7), ("v_start", 1.0)]))
+    with pytest.raises(figures.FigureError):
+        figures.figures_for("droop", "reading opened 1e-7\nreading v_start 1.0\nreading v_1us 1.0x\n")
 
 
 # POWER
