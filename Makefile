@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out signoff/wip_%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
-DECKS := top transfer offset ripple hold droop power capture
+DECKS := top transfer offset ripple hold droop power powerup capture
 VENV := build/venv
 
 .PHONY: all decks decks-check test check signoff corners stretch capture crossings clean
@@ -46,6 +46,13 @@ stretch:
 	@for corner in slow fast; do for fine in 0 1; do \
 	  $(SIGNOFF) sim signoff/ankjit.toml transfer --corner $$corner --at fine=$$fine --at tclk=2e-9; done; \
 	  for bench in offset power; do $(SIGNOFF) sim signoff/ankjit.toml $$bench --corner $$corner --at tclk=2e-9; done; done
+
+# Each block's shortest bench at the crossings of the specification's ranges,
+# outside CI; doc/crossings.rst records the results
+CROSSINGS := slow fast_low slow_rc_low fast_rc_high
+crossings:
+	@status=0; for bench in pfd pump sampler stability; do for corner in $(CROSSINGS); do \
+	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner || status=1; done; done; exit $$status
 
 # Skews beyond the range at the slow corner, for the datasheet's capture range
 capture:

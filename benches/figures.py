@@ -7,6 +7,7 @@ import sys
 # Nominal span gains of the whole-circuit bench, in V/s (1.1 and 4.4 mV/ps)
 NOMINAL_GAIN = {"wide": 1.1e9, "fine": 4.4e9}
 CALIBRATION_SHARE = 0.8
+SETTLED_V = 0.5e-3       # power-up: held output within this of its final value
 
 
 class FigureError(Exception):
@@ -164,6 +165,27 @@ def power(samples, readings):
     return figures
 
 
+def powerup(samples, readings):
+    """Cycles from the first clock edge until the held output stays within
+    SETTLED_V of the last sample, and the latch states at the end of the ramp."""
+    points = sorted(need(samples, "powerup", "sample tag"))
+    unique_skews(points)
+    if len(points) < 3:
+        raise FigureError("fewer than three samples after power-up")
+    final = points[-1][1]
+    if abs(points[-2][1] - final) > SETTLED_V:
+        raise FigureError("the held output had not settled by the end of the run")
+    valid = len(points) - 1
+    while valid > 0 and abs(points[valid - 1][1] - final) <= SETTLED_V:
+        valid -= 1
+    half = need(readings, "vddd_at_ramp", "reading") / 2
+    if half <= 0:
+        raise FigureError("vddd is not up at the end of the ramp")
+    return {"cycles_to_valid": points[valid][0],
+            "hold_latch_set": float(need(readings, "held_at_ramp", "reading") > half),
+            "range_latch_set": float(need(readings, "finel_at_ramp", "reading") > half)}
+
+
 def sampler(samples, readings):
     """Reset: vx swept against vref; hold: a fixed step at a swept common level."""
     step = need(readings, "step_v", "reading")
@@ -260,7 +282,7 @@ def pfd(samples, readings):
 
 
 BENCHES = {"transfer": transfer, "top": top, "offset": offset, "ripple": ripple,
-           "hold": hold, "droop": droop, "power": power, "sampler": sampler, "pfd": pfd}
+           "hold": hold, "droop": droop, "power": power, "powerup": powerup, "sampler": sampler, "pfd": pfd}
 
 
 def figures_for(bench, text):

@@ -88,6 +88,49 @@ its identifier. The last column names the row or bench that covers it in
      - settle counts from the core's latching edge, with
        (settle - 1) x tclk - 1.5 ns >= 40 ns.
      - The sequencer's bench, not built yet (pending ``sequencer``).
+   * - DR-10
+     - pmid and nmid clamped to vref during rst must regain their charge at
+       every turn-on from an on-level that follows vddd. With about 30 fF on
+       pmid, 50 mVpp on vddd gives about 2 ps p-p at every skew.
+     - serious
+     - Every cycle starts pmid and nmid from levels that depend neither on
+       the last sample nor on vddd ripple.
+     - ``pump`` bench rows ``pump_memory`` (memory of the previous cycle) and
+       ``pump_supply_charge`` (zero-skew charge per volt of vddd), and the
+       ``ripple`` row at every corner.
+   * - DR-11
+     - Gain at the fast corner. A gain centred at 1.1 mV/ps with 8% of other
+       error reaches 1.32 and 5.27 mV/ps.
+     - serious
+     - Centre at 1.08 and 4.32 mV/ps, other errors within 6%.
+     - ``gain_wide``, ``gain_fine`` and ``function`` rows at every corner.
+   * - DR-12
+     - The buffer's offset from its own areas is 3.8 mV sigma, and 2.5 mV
+       would need 2.35 times the area, which the followers cannot slew.
+     - serious
+     - Buffer budget 3.3 mV sigma, mean within 4 ps and pfd within 1 ps, so
+       4 + 3 x 3.3 = 14 ps. Areas, currents, slew and power in one table in
+       the buffer's file.
+     - ``offset`` row (30 samples), ``buffer_offset`` row (60 samples),
+       ``stability`` and ``power`` rows.
+   * - DR-13
+     - CI time. The revised bench table sums to about 320 CPU-minutes, 40 to
+       54 minutes on eight cores before extraction, the model and the flow.
+     - serious
+     - Droop has its own deck, the hold deck ends 100 ns after its sample,
+       the stretch offset row runs ten samples, and the bias settles within
+       100 ns so that decks start their clocks at about 120 ns.
+     - CI's wall and CPU time of the last run, in the README, and the
+       ``powerup`` row at every corner.
+   * - DR-14
+     - up and dn are both active high, so one more inverter on one side
+       makes the drive chains unequal, and its rise and fall mismatch at ss
+       and cold falls into the 2 ps on-time budget.
+     - minor
+     - The pfd provides dnb at the same depth as dn, and both sides take the
+       same number of stages.
+     - ``pump`` bench row ``pump_ontime_diff`` (on-times of the up and down
+       switches at 1.7 and 1.9 V) at every corner.
    * - SR-1
      - Two co-prime sample intervals (16 and 25 cycles at 250 MHz) map a
        9.375 MHz and a 40.625 MHz tone to the same two frequencies, so one

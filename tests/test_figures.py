@@ -188,6 +188,47 @@ def test_droop_missing_or_garbled_reading():
         figures.figures_for("droop", "reading opened 1e-7\nreading v_start 1.0\nreading v_1us 1.0x\n")
 
 
+# POWER-UP
+
+def powerup_log(levels, held=0.0, finel=1.8, order=1):
+    cycles = list(range(2, 2 + 13 * len(levels), 13))
+    samples = [("powerup", cycle, level) for cycle, level in zip(cycles, levels)][::order]
+    readings = [("held_at_ramp", held), ("finel_at_ramp", finel), ("vddd_at_ramp", 1.8)]
+    return log_of(samples, readings)
+
+
+def test_powerup_first_valid_cycle():
+    levels = [0.70, 0.95, 0.9644, 0.9641, 0.9638, 0.9640]
+    result = figures.figures_for("powerup", powerup_log(levels))
+    assert result["cycles_to_valid"] == 28
+    assert result["hold_latch_set"] == 0.0 and result["range_latch_set"] == 1.0
+
+
+def test_powerup_late_excursion_counts():
+    # A sample that strays after settling moves the figure to the sample after it.
+    levels = [0.9640, 0.9640, 0.9660, 0.9641, 0.9640]
+    result = figures.figures_for("powerup", powerup_log(levels, held=1.8, finel=0.0))
+    assert result["cycles_to_valid"] == 41
+    assert result["hold_latch_set"] == 1.0 and result["range_latch_set"] == 0.0
+
+
+def test_powerup_order_of_lines_does_not_matter():
+    levels = [0.70, 0.95, 0.9644, 0.9641, 0.9638, 0.9640]
+    result = figures.figures_for("powerup", powerup_log(levels, order=-1))
+    assert result["cycles_to_valid"] == 28
+
+
+def test_powerup_unsettled_or_missing():
+    with pytest.raises(figures.FigureError):
+        figures.figures_for("powerup", powerup_log([0.90, 0.93, 0.95, 0.96]))
+    with pytest.raises(figures.FigureError):
+        figures.figures_for("powerup", powerup_log([0.96, 0.96]))
+    with pytest.raises(figures.FigureError):
+        figures.figures_for("powerup", powerup_log([0.96] * 4).replace("reading vddd_at_ramp 1.8", ""))
+    with pytest.raises(figures.FigureError):
+        figures.figures_for("powerup", powerup_log([0.96] * 4) + "\nsample powerup 80 0.9x6")
+
+
 # POWER
 
 def test_power_both_rails():
