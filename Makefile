@@ -54,10 +54,10 @@ crossings:
 	@status=0; for bench in pfd pump sampler stability; do for corner in $(CROSSINGS); do \
 	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner || status=1; done; done; exit $$status
 
-# Skews beyond the range at the slow corner, for the datasheet's capture range
+# Skews beyond the range at every corner, for the datasheet's capture range
 capture:
-	$(SIGNOFF) sim signoff/ankjit.toml capture --corner slow
-	@grep -h '^sample' build/signoff/ankjit.sim.capture/spec/capture/slow/run.log
+	@for corner in tt slow fast; do $(SIGNOFF) sim signoff/ankjit.toml capture --corner $$corner || exit 1; \
+	  grep -h '^sample' build/signoff/ankjit.sim.capture/spec/capture/$$corner/run.log; done
 
 clean:
 	rm -rf build

@@ -270,7 +270,8 @@ def power():
 def capture():
     # Skews beyond the range, each held after a run at zero skew. Leads larger
     # than the capture range fall inside rst and read as positive full scale.
-    order = [-250e-12, -350e-12, -500e-12, -850e-12, 250e-12, 500e-12]
+    order = [-250e-12, -350e-12, -450e-12, -600e-12, -750e-12, -900e-12, -1100e-12,
+             250e-12, 500e-12]
     skews = ["0"] * 4
     samples, reads = [], []
     for skew in order:
