@@ -3,8 +3,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out signoff/wip_%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 DECKS := top transfer offset ripple hold droop power capture
 VENV := build/venv
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all decks decks-check test check signoff corners stretch capture crossings clean
+.PHONY: all decks decks-check test check signoff layout layout-plot corners stretch capture crossings clean
 
 # Whole circuit at the typical corner: held outputs and span error
 all:
@@ -30,7 +31,11 @@ $(VENV)/bin/pytest:
 test: $(VENV)/bin/pytest
 	$(VENV)/bin/pytest -q tests
 
-signoff:
+# Drawn blocks: GDS under build/layout, made by the scripts in layout/
+layout:
+	$(MAGIC) layout/sampler.tcl
+
+signoff: layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do echo "== $$config"; $(SIGNOFF) run $$config || exit 1; done
 
