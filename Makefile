@@ -3,6 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out signoff/wip_%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 DECKS := top transfer offset ripple hold droop power capture
 VENV := build/venv
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all decks decks-check test check signoff layout layout-plot corners stretch capture crossings clean
@@ -34,6 +35,10 @@ test: $(VENV)/bin/pytest
 # Drawn blocks: GDS under build/layout, made by the scripts in layout/
 layout:
 	$(MAGIC) layout/sampler.tcl
+
+# Picture of the drawn sampler for the docs
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot.py
 
 signoff: layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }

@@ -77,8 +77,8 @@ rect metal4 39.2 40.5 40.0 42.2
 rect metal4 10.0 41.4 40.0 42.2
 
 # vh and vx leave their plates downwards and run under the row
-rect metal4 2.0 0.0 2.8 5.9
-rect metal4 2.0 0.0 26.8 0.8
+rect metal4 2.0 -1.5 2.8 5.9
+rect metal4 2.0 -1.5 38.3 -0.7
 rect metal4 15.0 1.6 15.8 3.9
 rect metal4 15.0 1.6 27.6 2.4
 
@@ -98,13 +98,14 @@ device pfet_01v8_lvt $c6 $row w 6 l 0.35 nf 1 botc 0 viagb 100
 # signal tracks on metal2 across the row
 set vx_y 10.0;  set vh_y 8.0;  set vref_y 6.5
 rect metal2 27.05 [expr {$vx_y - 0.15}] [expr {$c5 + 0.77}] [expr {$vx_y + 0.15}]
-rect metal2 26.25 [expr {$vh_y - 0.15}] [expr {$c6 + 0.13}] [expr {$vh_y + 0.15}]
+rect metal2 [expr {$c3 - 0.15}] [expr {$vh_y - 0.15}] [expr {$c6 + 0.13}] [expr {$vh_y + 0.15}]
 rect metal2 28.25 [expr {$vref_y - 0.15}] [expr {$c1 + 0.61}] [expr {$vref_y + 0.15}]
 
-# vh, vx and vref come down from metal4 on metal3 columns
-via via3 26.4 0.4
-rect metal3 26.2 0.4 26.6 $vh_y
-via via2 26.4 $vh_y
+# vh, vx and vref come down from metal4 on metal3 columns. vh rises under the
+# hold gate, away from the vx column and the vx strips of the reset switch.
+via via3 $c3 -1.1
+rect metal3 [expr {$c3 - 0.2}] -1.1 [expr {$c3 + 0.2}] $vh_y
+via via2 $c3 $vh_y
 via via3 27.2 2.0
 rect metal3 27.0 2.0 27.4 $vx_y
 via via2 27.2 $vx_y
@@ -229,7 +230,7 @@ rect metal2 [expr {$c4 - 0.13}] [expr {$trkp_y - 0.15}] [expr {$dt3 - 1.155}] [e
 
 # PORTS
 pin vx metal4 20.0 2.0 signal
-pin vh metal4 10.0 0.4 signal
+pin vh metal4 10.0 -1.1 signal
 pin vref metal4 25.0 41.8 signal
 pin rst metal1 $dr1 $link_y signal
 pin trk metal1 $dt1 $link_y signal

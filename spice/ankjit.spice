@@ -7,14 +7,14 @@ XBIAS iref ibp ibpc ibn ibnc ibuf vdda vss bias
 XBUFFER vh vout vout ibuf vdda vss buffer
 
 * ESTIMATED WIRE LOADS
-* These leave once the pfd, pump and sampler are drawn and extracted.
+* These leave once the pfd, pump and sampler are drawn and extracted. vx and
+* vh have none: the extracted sampler carries more wiring on them than these
+* estimates gave the whole nets.
 CWUP up vss 6f
 CWDN dn vss 6f
 CWRST rst vss 8f
 CWTRK trk vss 8f
 CWFINE finel vss 6f
-CWVX vx vss 12f
-CWVH vh vss 4f
 CWBP ibp vss 5f
 CWBPC ibpc vss 5f
 CWBN ibn vss 5f
