@@ -48,7 +48,7 @@ make check    # builds the decks, runs the unit tests and `signoff run` on every
 
 The project needs `signoff`, the sign-off command installed on the design machines. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints. `.ci/run` installs what it uses and calls `make check`.
 
-Other targets: `make decks` regenerates the whole-circuit decks from `benches/make_decks.py`, `make corners` runs every bench at the three corners, `make stretch` runs the 500 MHz rows at the slow and fast corners, and `make capture` holds skews beyond the range at the slow corner.
+`make layout` draws the sampler into `build/layout/sampler.gds` with Magic, and `make layout-plot` renders `doc/sampler_layout.png` from it; `make signoff` draws it first. Other targets: `make decks` regenerates the whole-circuit decks from `benches/make_decks.py`, `make corners` runs every bench at the three corners, `make stretch` runs the 500 MHz rows at the slow and fast corners, and `make capture` holds skews beyond the range at the slow corner.
 
 ## Layout of the project
 
@@ -57,6 +57,7 @@ Other targets: `make decks` regenerates the whole-circuit decks from `benches/ma
 | spice/ | one hand-written subcircuit per block, and the top level ankjit.spice with estimated wire loads |
 | benches/ | ngspice decks, their generator and the figure script |
 | signoff/ | the locked limits, the project's configuration and the pending list |
+| layout/ | Magic scripts that draw the blocks, and the script that renders the layout picture |
 | tests/ | unit tests of the figure script, recorded cases and planted faults |
 | doc/ | datasheet, design review, design failure notes |
 
