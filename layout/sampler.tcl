@@ -1,5 +1,3 @@
-# Magic batch script for the sampler; writes build/layout/sampler.gds
-
 cellname create sampler
 load sampler
 snap internal
@@ -52,9 +50,10 @@ proc pin {name layer x y use} {
 }
 
 # MIM CAPACITORS
-# Plates are placed by their metal3 outline: half width w/2 + 0.93, half height l/2 + 0.2.
-# Each top plate is metal4 over capm, and each bottom plate reaches metal4 through
-# the via3 column on its right edge (the left edge on the mirrored CREF2).
+# A MIM's metal3 plate reaches w/2 + 0.93 either side of its centre and l/2 + 0.2
+# above and below. The top plate is metal4 over capm, and the bottom plate
+# reaches metal4 through the via3 column on its right edge (the left edge on
+# the mirrored CREF2).
 set chold_x 4.39;   set cap_y 9.115
 set cint_x 17.225
 set cref_y 29.7
@@ -83,8 +82,10 @@ rect metal4 15.0 1.6 15.8 3.9
 rect metal4 15.0 1.6 27.6 2.4
 
 # SWITCHES
-# Each switch row device is centred at y = 9. Stacks that carry metal3 stay
-# more than 1.5 um from every MIM bottom plate.
+# Every device in the row is centred at y = 9. The strip, gate-contact and ring
+# offsets used below are the generator's own for these sizes, read once from
+# the generated cells. Stacks that carry metal3 stay more than 1.5 um from
+# every MIM bottom plate.
 set row 9.0
 set c1 30.4;  set c2 34.4;  set c3 37.9
 set c4 41.1;  set c5 44.6;  set c6 48.6
@@ -114,19 +115,19 @@ via via3 28.4 16.0
 rect metal3 28.2 $vref_y 28.6 16.0
 via via2 28.4 $vref_y
 
-# reset switch: drains on vx, sources on vref
+# reset switch and dummy
 foreach i {-2 0 2} { via via1 [expr {$c1 + 0.48 * $i}] $vx_y }
 foreach i {-1 1} { via via1 [expr {$c1 + 0.48 * $i}] $vref_y }
 rect metal1 [expr {$c2 - 0.595}] [expr {$vx_y - 0.13}] [expr {$c2 + 0.595}] [expr {$vx_y + 0.13}]
 foreach i {-1 0 1} { via via1 [expr {$c2 + 0.48 * $i}] $vx_y }
 
-# hold gate: vx on the outer strips, vh in the middle
+# hold gate
 foreach i {-1 1} { via via1 [expr {$c3 + 0.48 * $i}] $vx_y }
 via via1 $c3 $vh_y
 foreach i {-1 1} { via via1 [expr {$c5 + 0.64 * $i}] $vx_y }
 via via1 $c5 $vh_y
 
-# hold dummies: both strips on vh
+# hold dummies
 rect metal1 [expr {$c4 - 0.335}] 7.87 [expr {$c4 + 0.335}] 8.13
 via via1 $c4 $vh_y
 rect metal1 [expr {$c6 - 0.435}] 7.87 [expr {$c6 + 0.435}] 8.13
@@ -159,7 +160,7 @@ rect metal1 [expr {$c5 - 0.475}] [expr {$row - 3.435}] [expr {$c5 + 0.475}] [exp
 gate_riser $c5 [expr {$row + 3.205}] $trkp_y
 gate_riser $c6 [expr {$row + 3.025}] $trkn_y
 
-# guard rings: NMOS rings to the vss rail, PMOS rings to vdda
+# guard rings to vss and vdda
 set rail_low 3.2;  set rail_high 3.6
 rect metal1 [expr {$c1 - 1.3}] $rail_low [expr {$c1 - 0.9}] [expr {$row - 4.17}]
 rect metal1 [expr {$c2 - 0.9}] $rail_low [expr {$c2 - 0.5}] [expr {$row - 4.17}]
@@ -167,7 +168,7 @@ rect metal1 [expr {$c3 - 0.9}] $rail_low [expr {$c3 - 0.5}] [expr {$row - 2.17}]
 rect metal1 [expr {$c4 - 0.7}] $rail_low [expr {$c4 - 0.3}] [expr {$row - 2.015}]
 rect metal1 [expr {$c5 + 1.0}] 5.1 [expr {$c6 - 0.7}] 5.4
 
-# vss: MIM bottom plates down to the metal1 rail under the row
+# vss stack and rail
 via via3 25.6 16.0
 via via2 25.6 16.0
 via via1 25.6 16.0
