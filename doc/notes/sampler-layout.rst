@@ -29,8 +29,8 @@ Floorplan
 - Stacks that carry metal3 keep at least 1.5 um from every bottom plate.
 
 The cell is 71.6 x 43.7 um (3129 um\ :sup:`2`), of which the MIM bottom
-plates take 1299 um\ :sup:`2`. About 550 um\ :sup:`2` above the drivers is
-empty, so the drivers could later move under the vref row's right end.
+plates take 1299 um\ :sup:`2`. The driver row makes the cell 22 um wider
+than the vref row, which leaves about 550 um\ :sup:`2` empty above it.
 
 Devices are drawn as in ``spice/sampler.spice``, except that the wide ones
 are folded: the reset switch is 4 fingers of 7 um, its dummy 2 of 7 um, the
@@ -69,8 +69,9 @@ the hold gate's PMOS rings to vdda.
 What was hard
 -------------
 
-- In a batch run without a window, ``select`` returned an empty box, so
-  terminal positions could not be read back from the placed generators. The
+- In our batch runs without a window, ``select area`` and ``select chunk``
+  followed by ``select bbox`` returned an empty box, so terminal positions
+  could not be read back from the placed generators. The
   script places devices by centre and uses the strip, gate-contact and ring
   offsets of each generator, read once from the generated cells.
 - At L = 0.15 the generator puts one gate contact on each finger, alternately
