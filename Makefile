@@ -10,7 +10,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 .PHONY: all decks decks-check test check signoff layout layout-plot corners stretch capture crossings clean
 
 # Whole circuit at the typical corner: held outputs and span error
-all:
+all: layout
 	$(SIGNOFF) sim signoff/ankjit.toml top --corner tt
 	@grep -h '^sample' build/signoff/ankjit.sim.top/spec/top/tt/run.log
 
@@ -48,18 +48,18 @@ signoff: layout
 check: decks-check test signoff
 
 # Every bench at the three corners, one at a time, while designing
-corners:
+corners: layout
 	@for bench in top transfer offset ripple hold droop power stability sampler pump pfd; do \
 	  for corner in tt slow fast; do $(SIGNOFF) sim signoff/ankjit.toml $$bench --corner $$corner; done; done
 
 # Stretch rows (500 MHz clocks) at the slow and fast corners; CI prints them at tt only
-stretch:
+stretch: layout
 	@for corner in slow fast; do for fine in 0 1; do \
 	  $(SIGNOFF) sim signoff/ankjit.toml transfer --corner $$corner --at fine=$$fine --at tclk=2e-9; done; \
 	  for bench in offset power; do $(SIGNOFF) sim signoff/ankjit.toml $$bench --corner $$corner --at tclk=2e-9; done; done
 
 # Skews beyond the range at the slow corner, for the datasheet's capture range
-capture:
+capture: layout
 	$(SIGNOFF) sim signoff/ankjit.toml capture --corner slow
 	@grep -h '^sample' build/signoff/ankjit.sim.capture/spec/capture/slow/run.log
 
