@@ -13,7 +13,7 @@ Ankjit is an on-chip timing-jitter monitor for a processor die on SKY130 at 1.8 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), in the first whole `signoff run signoff/ankjit.toml` of this version, except stability, which comes from `signoff sim signoff/ankjit.toml stability --corner tt,slow,fast` after its deck was changed to use vddd. "Met" means met at every corner that the row names. Rows that are not met are listed, with their reasons, in `signoff/pending`.
+Every figure below comes from the schematic, before the sampler was drawn, in the first whole `signoff run signoff/ankjit.toml` of this version, except stability, which comes from `signoff sim signoff/ankjit.toml stability --corner tt,slow,fast` after its deck was changed to use vddd. "Met" means met at every corner that the row names. Rows that are not met are listed, with their reasons, in `signoff/pending`.
 
 | Row | Limit | At tt | Worst corner | Met |
 |---|---|---|---|---|
