@@ -131,7 +131,8 @@ capacitance in the cell (``sampler.wiring_fF``), most of it on vref.
      - 1.3
 
 Note that much of the capacitance to vss is the MIMs' own edge. Extracted
-alone, with short exits, C_int showed 11.5 fF and C_hold 4.8 fF between
+alone with short exits, in a scratch Magic run with the same settings
+(capacitance only), C_int showed 11.5 fF and C_hold 4.8 fF between
 their plates besides the device, from the metal4 top plate's edge onto the
 bottom plate's margin. The kit's MIM model already carries a perimeter term
 (0.19 fF/um at the typical corner, 8.4 fF for C_int), so part of these
@@ -141,9 +142,10 @@ The vx to vh capacitance bypasses the open hold switch. In the first layout
 it was 5.4 fF, with vh brought up next to the vx column and across the reset
 switch's vx strips. vh now rises under the hold gate, which brought it to
 3.5 fF. About 2.8 fF of that is inside the hold gate itself, between the
-drain and source strips of its fingers (about 0.11 fF per um of width, the
-same with the generator's contact coverage halved or without full metal), so
-layout can remove little more. Its effect on the whole circuit is in the
+drain and source strips of its fingers. A lone 12/0.35 PMOS from the
+generator, extracted the same way, showed 1.37 fF from drain to source, and
+1.36 fF with its contact coverage halved or without full metal, so layout can
+remove little more. Its effect on the whole circuit is in the
 design note "Sampler feedthrough and the extracted C_x".
 
 The reset switch's strips, folded into 7 um fingers, read higher than the
