@@ -51,7 +51,10 @@ The held output also moves more after a hold: the ``hold`` bench's settle
 figure at the typical corner went from 0.03 mV (schematic) to 0.84 mV, and
 the 500 MHz stretch figure from 0.05 to 2.44 mV (over its 2 mV limit), both
 from ``signoff sim signoff/ankjit.toml hold --corner tt``. At the slow corner
-(``--corner slow``) the extracted settle figure is 0.90 mV.
+(``--corner slow``) the extracted settle figure is 0.90 mV. Droop over 1 us
+at 100 C stays small: 0.13 and 0.17 mV for the two skews from
+``signoff sim signoff/ankjit.toml droop --corner tt`` (extracted), against
+0.10 mV in the README's schematic run.
 
 Fix
 ---
