@@ -3,11 +3,14 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out signoff/wip_%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 DECKS := top transfer offset ripple hold droop power powerup capture
 VENV := build/venv
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all decks decks-check test check signoff corners stretch capture crossings clean
+.PHONY: all decks decks-check test check signoff layout layout-plot corners stretch capture crossings clean
 
 # Whole circuit at the typical corner: held outputs and span error
-all:
+all: layout
 	$(SIGNOFF) sim signoff/ankjit.toml top --corner tt
 	@grep -h '^sample' build/signoff/ankjit.sim.top/spec/top/tt/run.log
 
@@ -30,19 +33,27 @@ $(VENV)/bin/pytest:
 test: $(VENV)/bin/pytest
 	$(VENV)/bin/pytest -q tests
 
-signoff:
+# Drawn blocks: GDS under build/layout, made by the scripts in layout/
+layout:
+	$(MAGIC) layout/sampler.tcl
+
+# Picture of the drawn sampler for the docs
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot.py
+
+signoff: layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do echo "== $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 check: decks-check test signoff
 
 # Every bench at the three corners, one at a time, while designing
-corners:
+corners: layout
 	@for bench in top transfer offset ripple hold droop power stability sampler pump pfd; do \
 	  for corner in tt slow fast; do $(SIGNOFF) sim signoff/ankjit.toml $$bench --corner $$corner; done; done
 
 # Stretch rows (500 MHz clocks) at the slow and fast corners; CI prints them at tt only
-stretch:
+stretch: layout
 	@for corner in slow fast; do for fine in 0 1; do \
 	  $(SIGNOFF) sim signoff/ankjit.toml transfer --corner $$corner --at fine=$$fine --at tclk=2e-9; done; \
 	  for bench in offset power; do $(SIGNOFF) sim signoff/ankjit.toml $$bench --corner $$corner --at tclk=2e-9; done; done
@@ -50,12 +61,12 @@ stretch:
 # Each block's shortest bench at the crossings of the specification's ranges,
 # outside CI; doc/crossings.rst records the results
 CROSSINGS := slow fast_low slow_rc_low fast_rc_high
-crossings:
+crossings: layout
 	@status=0; for bench in pfd pump sampler stability; do for corner in $(CROSSINGS); do \
 	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner || status=1; done; done; exit $$status
 
 # Skews beyond the range at every corner, for the datasheet's capture range
-capture:
+capture: layout
 	@for corner in tt slow fast; do $(SIGNOFF) sim signoff/ankjit.toml capture --corner $$corner || exit 1; \
 	  grep -h '^sample' build/signoff/ankjit.sim.capture/spec/capture/$$corner/run.log; done
 
