@@ -259,8 +259,88 @@ def pfd(samples, readings):
     return figures
 
 
+PUMP_RANGES = {"wide": 200e-12, "fine": 50e-12}    # full-scale skew of each range
+PUMP_RAILS = (1.7, 1.9)
+PUMP_LINES = ("ibp", "ibpc", "ibn", "ibnc")
+PUMP_FIGURES = (("zero_charge", "ps"), ("supply_charge", "ps_per_v"), ("ontime_diff", "ps"),
+                ("updn_mismatch", "pct"), ("swing_change", "pct"), ("up_ripple", "pct"),
+                ("memory", "pct"))
+
+
+def pump(samples, readings):
+    """Charges in C and currents in A from the vx sources of pumps n (corner rail), l and h."""
+    def read(name):
+        return need(readings, name, "reading")
+
+    figures = {}
+    for name, full_scale in PUMP_RANGES.items():
+        up, down = {}, {}
+        for inst in ("n", "l", "h"):
+            up[inst] = read(f"i_up_mid_{name}_{inst}")
+            # The vx source takes up current in and gives dn current out.
+            down[inst] = -read(f"i_dn_mid_{name}_{inst}")
+            if up[inst] <= 0 or down[inst] <= 0:
+                raise FigureError(f"{name} range, pump {inst}: up or dn current has the wrong sign")
+        unit = up["n"]
+
+        zero = read(f"q_zero_{name}_n") / unit
+        slope = (read(f"q_zero_{name}_h") / up["h"] - read(f"q_zero_{name}_l") / up["l"])
+        slope /= PUMP_RAILS[1] - PUMP_RAILS[0]
+        figures[f"zero_charge_{name}_ps"] = zero * 1e12
+        figures[f"supply_charge_{name}_ps_per_v"] = slope * 1e12
+
+        difference = 0.0
+        for inst in ("n", "l", "h"):
+            for width in (150, 350):
+                on_up = read(f"q_up{width}_{name}_{inst}") / up[inst]
+                on_down = -read(f"q_dn{width}_{name}_{inst}") / down[inst]
+                figures[f"ontime_up{width}_{name}_{inst}_ps"] = on_up * 1e12
+                figures[f"ontime_dn{width}_{name}_{inst}_ps"] = on_down * 1e12
+                if inst != "n":
+                    difference = max(difference, abs(on_up - on_down))
+        figures[f"ontime_diff_{name}_ps"] = difference * 1e12
+
+        mismatch = abs(up["n"] - down["n"]) / ((up["n"] + down["n"]) / 2)
+        figures[f"updn_mismatch_{name}_pct"] = mismatch * 100
+
+        swing = 0.0
+        for direction, mid in (("up", up["n"]), ("dn", -down["n"])):
+            for level in ("low", "high"):
+                swing = max(swing, abs(read(f"i_{direction}_{level}_{name}_n") / mid - 1))
+        figures[f"swing_change_{name}_pct"] = swing * 100
+
+        ripple = 0.0
+        for tone in ("fast", "slow"):
+            mean = read(f"ripple_{tone}_avg_{name}")
+            if mean <= 0:
+                raise FigureError(f"{name} range: no up current under the {tone} tone")
+            spread = read(f"ripple_{tone}_max_{name}") - read(f"ripple_{tone}_min_{name}")
+            if spread < 0:
+                raise FigureError(f"{name} range: {tone} tone maximum below its minimum")
+            ripple = max(ripple, spread / mean)
+        figures[f"up_ripple_{name}_pct"] = ripple * 100
+
+        memory = read(f"q_after_plus_{name}_n") - read(f"q_after_minus_{name}_n")
+        figures[f"memory_{name}_pct"] = abs(memory) / (unit * full_scale) * 100
+
+        kick = 0.0
+        for line in PUMP_LINES:
+            rest = read(f"{line}_rest_{name}")
+            kick = max(kick, abs(read(f"{line}_max_{name}") - rest),
+                       abs(read(f"{line}_min_{name}") - rest))
+        figures[f"kick_{name}_mv"] = kick * 1e3
+
+    # Worst of the two ranges; the kick is judged with four legs active, in the fine range.
+    for stem, unit_name in PUMP_FIGURES:
+        values = [abs(figures[f"{stem}_{name}_{unit_name}"]) for name in PUMP_RANGES]
+        figures[f"{stem}_{unit_name}"] = max(values)
+    figures["kick_mv"] = figures["kick_fine_mv"]
+    return figures
+
+
 BENCHES = {"transfer": transfer, "top": top, "offset": offset, "ripple": ripple,
-           "hold": hold, "droop": droop, "power": power, "sampler": sampler, "pfd": pfd}
+           "hold": hold, "droop": droop, "power": power, "sampler": sampler, "pfd": pfd,
+           "pump": pump}
 
 
 def figures_for(bench, text):

@@ -47,11 +47,12 @@ rhold holdsource hold 50
 vfine finesource 0 pwl(0 0 {onset(16, 350e-12)} 0 {onset(16, 350e-12) + edge} {vdd})
 rfine finesource fine 50
 
-xdut ref meas hold fine up dn rst trk finel vddd vss pfd
+xdut ref meas hold fine up dn dnb rst trk finel vddd vss pfd
 
 * LOADS
 cup up 0 15f
 cdn dn 0 15f
+cdnb dnb 0 15f
 crst rst 0 10f
 ctrk trk 0 10f
 cfinel finel 0 10f

@@ -1,205 +1,556 @@
-pump and bias block testbench
+pump block testbench
 
-* The bias lines carry several picofarads of bypass and are charged by 20 uA, so the first
-* window opens 0.6 us after the supplies ramp.
-.param settle = 600e-9
+* The bias lines carry picofarads of bypass fed by 20 uA, so the first cycle comes 0.4 us after
+* the supplies ramp. Each range then has a block of 200 ns: cycles 0 to 9 of 4 ns, the DC
+* currents from 40 ns and the supply tones from 64 ns.
+.param settle = 400e-9
+.param block = 200e-9
 .param edge = 50e-12
 .param pulse = 150e-12
-.func at(t) {settle + t*1e-9}
-.func rise(t) {at(t) - edge/2}
-.func wide_on(n) {at(195) + n*tclk - edge/2}
-.func fine_on(n) {at(225) + n*tclk - edge/2}
+.param step = 0.216
+.func t0(b, k) {settle + b*block + k*tclk}
+.func dc(b) {t0(b, 10)}
 .csparam settle = {settle}
+.csparam block = {block}
 .csparam period = {tclk}
-.csparam rail = {vdd}
-.csparam analog_rail = {vdda}
+
+* STIMULUS
+* Logic as 0 and 1, scaled below to the rail of each pump. Pulses end together as in the pfd:
+* a cycle at -full scale starts dn early, one at +full scale holds up longer.
+vsigup sigup 0 pwl(0 0
++ {t0(0, 0) - edge/2} 0 {t0(0, 0) + edge/2} 1 {t0(0, 0) + pulse - edge/2} 1 {t0(0, 0) + pulse + edge/2} 0
++ {t0(0, 1) - edge/2} 0 {t0(0, 1) + edge/2} 1 {t0(0, 1) + pulse - edge/2} 1 {t0(0, 1) + pulse + edge/2} 0
++ {t0(0, 2) - edge/2} 0 {t0(0, 2) + edge/2} 1 {t0(0, 2) + pulse - edge/2} 1 {t0(0, 2) + pulse + edge/2} 0
++ {t0(0, 3) - edge/2} 0 {t0(0, 3) + edge/2} 1 {t0(0, 3) + pulse - edge/2} 1 {t0(0, 3) + pulse + edge/2} 0
++ {t0(0, 4) - edge/2} 0 {t0(0, 4) + edge/2} 1 {t0(0, 4) + pulse + 200e-12 - edge/2} 1 {t0(0, 4) + pulse + 200e-12 + edge/2} 0
++ {t0(0, 5) - edge/2} 0 {t0(0, 5) + edge/2} 1 {t0(0, 5) + pulse - edge/2} 1 {t0(0, 5) + pulse + edge/2} 0
++ {t0(0, 6) - edge/2} 0 {t0(0, 6) + edge/2} 1 {t0(0, 6) + pulse - edge/2} 1 {t0(0, 6) + pulse + edge/2} 0
++ {t0(0, 8) - edge/2} 0 {t0(0, 8) + edge/2} 1 {t0(0, 8) + 350e-12 - edge/2} 1 {t0(0, 8) + 350e-12 + edge/2} 0
++ {dc(0) - edge/2} 0 {dc(0) + edge/2} 1 {dc(0) + 9e-9 - edge/2} 1 {dc(0) + 9e-9 + edge/2} 0
++ {dc(0) + 24e-9 - edge/2} 0 {dc(0) + 24e-9 + edge/2} 1 {dc(0) + 24e-9 + 132e-9 - edge/2} 1 {dc(0) + 24e-9 + 132e-9 + edge/2} 0
++ {t0(1, 0) - edge/2} 0 {t0(1, 0) + edge/2} 1 {t0(1, 0) + pulse - edge/2} 1 {t0(1, 0) + pulse + edge/2} 0
++ {t0(1, 1) - edge/2} 0 {t0(1, 1) + edge/2} 1 {t0(1, 1) + pulse - edge/2} 1 {t0(1, 1) + pulse + edge/2} 0
++ {t0(1, 2) - edge/2} 0 {t0(1, 2) + edge/2} 1 {t0(1, 2) + pulse - edge/2} 1 {t0(1, 2) + pulse + edge/2} 0
++ {t0(1, 3) - edge/2} 0 {t0(1, 3) + edge/2} 1 {t0(1, 3) + pulse - edge/2} 1 {t0(1, 3) + pulse + edge/2} 0
++ {t0(1, 4) - edge/2} 0 {t0(1, 4) + edge/2} 1 {t0(1, 4) + pulse + 50e-12 - edge/2} 1 {t0(1, 4) + pulse + 50e-12 + edge/2} 0
++ {t0(1, 5) - edge/2} 0 {t0(1, 5) + edge/2} 1 {t0(1, 5) + pulse - edge/2} 1 {t0(1, 5) + pulse + edge/2} 0
++ {t0(1, 6) - edge/2} 0 {t0(1, 6) + edge/2} 1 {t0(1, 6) + pulse - edge/2} 1 {t0(1, 6) + pulse + edge/2} 0
++ {t0(1, 8) - edge/2} 0 {t0(1, 8) + edge/2} 1 {t0(1, 8) + 350e-12 - edge/2} 1 {t0(1, 8) + 350e-12 + edge/2} 0
++ {dc(1) - edge/2} 0 {dc(1) + edge/2} 1 {dc(1) + 9e-9 - edge/2} 1 {dc(1) + 9e-9 + edge/2} 0
++ {dc(1) + 24e-9 - edge/2} 0 {dc(1) + 24e-9 + edge/2} 1 {dc(1) + 24e-9 + 132e-9 - edge/2} 1 {dc(1) + 24e-9 + 132e-9 + edge/2} 0
++ )
+vsigdn sigdn 0 pwl(0 0
++ {t0(0, 0) - edge/2} 0 {t0(0, 0) + edge/2} 1 {t0(0, 0) + pulse - edge/2} 1 {t0(0, 0) + pulse + edge/2} 0
++ {t0(0, 1) - edge/2} 0 {t0(0, 1) + edge/2} 1 {t0(0, 1) + pulse - edge/2} 1 {t0(0, 1) + pulse + edge/2} 0
++ {t0(0, 2) - 200e-12 - edge/2} 0 {t0(0, 2) - 200e-12 + edge/2} 1 {t0(0, 2) - 200e-12 + pulse + 200e-12 - edge/2} 1 {t0(0, 2) - 200e-12 + pulse + 200e-12 + edge/2} 0
++ {t0(0, 3) - edge/2} 0 {t0(0, 3) + edge/2} 1 {t0(0, 3) + pulse - edge/2} 1 {t0(0, 3) + pulse + edge/2} 0
++ {t0(0, 4) + 200e-12 - edge/2} 0 {t0(0, 4) + 200e-12 + edge/2} 1 {t0(0, 4) + 200e-12 + pulse - edge/2} 1 {t0(0, 4) + 200e-12 + pulse + edge/2} 0
++ {t0(0, 5) - edge/2} 0 {t0(0, 5) + edge/2} 1 {t0(0, 5) + pulse - edge/2} 1 {t0(0, 5) + pulse + edge/2} 0
++ {t0(0, 7) - edge/2} 0 {t0(0, 7) + edge/2} 1 {t0(0, 7) + pulse - edge/2} 1 {t0(0, 7) + pulse + edge/2} 0
++ {t0(0, 9) - edge/2} 0 {t0(0, 9) + edge/2} 1 {t0(0, 9) + 350e-12 - edge/2} 1 {t0(0, 9) + 350e-12 + edge/2} 0
++ {dc(0) + 11e-9 - edge/2} 0 {dc(0) + 11e-9 + edge/2} 1 {dc(0) + 11e-9 + 9e-9 - edge/2} 1 {dc(0) + 11e-9 + 9e-9 + edge/2} 0
++ {t0(1, 0) - edge/2} 0 {t0(1, 0) + edge/2} 1 {t0(1, 0) + pulse - edge/2} 1 {t0(1, 0) + pulse + edge/2} 0
++ {t0(1, 1) - edge/2} 0 {t0(1, 1) + edge/2} 1 {t0(1, 1) + pulse - edge/2} 1 {t0(1, 1) + pulse + edge/2} 0
++ {t0(1, 2) - 50e-12 - edge/2} 0 {t0(1, 2) - 50e-12 + edge/2} 1 {t0(1, 2) - 50e-12 + pulse + 50e-12 - edge/2} 1 {t0(1, 2) - 50e-12 + pulse + 50e-12 + edge/2} 0
++ {t0(1, 3) - edge/2} 0 {t0(1, 3) + edge/2} 1 {t0(1, 3) + pulse - edge/2} 1 {t0(1, 3) + pulse + edge/2} 0
++ {t0(1, 4) + 50e-12 - edge/2} 0 {t0(1, 4) + 50e-12 + edge/2} 1 {t0(1, 4) + 50e-12 + pulse - edge/2} 1 {t0(1, 4) + 50e-12 + pulse + edge/2} 0
++ {t0(1, 5) - edge/2} 0 {t0(1, 5) + edge/2} 1 {t0(1, 5) + pulse - edge/2} 1 {t0(1, 5) + pulse + edge/2} 0
++ {t0(1, 7) - edge/2} 0 {t0(1, 7) + edge/2} 1 {t0(1, 7) + pulse - edge/2} 1 {t0(1, 7) + pulse + edge/2} 0
++ {t0(1, 9) - edge/2} 0 {t0(1, 9) + edge/2} 1 {t0(1, 9) + 350e-12 - edge/2} 1 {t0(1, 9) + 350e-12 + edge/2} 0
++ {dc(1) + 11e-9 - edge/2} 0 {dc(1) + 11e-9 + edge/2} 1 {dc(1) + 11e-9 + 9e-9 - edge/2} 1 {dc(1) + 11e-9 + 9e-9 + edge/2} 0
++ )
+vsigrst sigrst 0 pwl(0 0
++ {t0(0, -1) + 2.1e-9 - edge/2} 0 {t0(0, -1) + 2.1e-9 + edge/2} 1 {t0(0, -1) + 2.1e-9 + 0.9e-9 - edge/2} 1 {t0(0, -1) + 2.1e-9 + 0.9e-9 + edge/2} 0
++ {t0(0, 0) + 2.1e-9 - edge/2} 0 {t0(0, 0) + 2.1e-9 + edge/2} 1 {t0(0, 0) + 2.1e-9 + 0.9e-9 - edge/2} 1 {t0(0, 0) + 2.1e-9 + 0.9e-9 + edge/2} 0
++ {t0(0, 1) + 2.1e-9 - edge/2} 0 {t0(0, 1) + 2.1e-9 + edge/2} 1 {t0(0, 1) + 2.1e-9 + 0.9e-9 - edge/2} 1 {t0(0, 1) + 2.1e-9 + 0.9e-9 + edge/2} 0
++ {t0(0, 2) + 2.1e-9 - edge/2} 0 {t0(0, 2) + 2.1e-9 + edge/2} 1 {t0(0, 2) + 2.1e-9 + 0.9e-9 - edge/2} 1 {t0(0, 2) + 2.1e-9 + 0.9e-9 + edge/2} 0
++ {t0(0, 3) + 2.1e-9 - edge/2} 0 {t0(0, 3) + 2.1e-9 + edge/2} 1 {t0(0, 3) + 2.1e-9 + 0.9e-9 - edge/2} 1 {t0(0, 3) + 2.1e-9 + 0.9e-9 + edge/2} 0
++ {t0(0, 4) + 2.1e-9 - edge/2} 0 {t0(0, 4) + 2.1e-9 + edge/2} 1 {t0(0, 4) + 2.1e-9 + 0.9e-9 - edge/2} 1 {t0(0, 4) + 2.1e-9 + 0.9e-9 + edge/2} 0
++ {t0(0, 5) + 2.1e-9 - edge/2} 0 {t0(0, 5) + 2.1e-9 + edge/2} 1 {t0(0, 5) + 2.1e-9 + 0.9e-9 - edge/2} 1 {t0(0, 5) + 2.1e-9 + 0.9e-9 + edge/2} 0
++ {t0(0, 6) + 2.1e-9 - edge/2} 0 {t0(0, 6) + 2.1e-9 + edge/2} 1 {t0(0, 6) + 2.1e-9 + 0.9e-9 - edge/2} 1 {t0(0, 6) + 2.1e-9 + 0.9e-9 + edge/2} 0
++ {t0(0, 7) + 2.1e-9 - edge/2} 0 {t0(0, 7) + 2.1e-9 + edge/2} 1 {t0(0, 7) + 2.1e-9 + 0.9e-9 - edge/2} 1 {t0(0, 7) + 2.1e-9 + 0.9e-9 + edge/2} 0
++ {t0(0, 8) + 2.1e-9 - edge/2} 0 {t0(0, 8) + 2.1e-9 + edge/2} 1 {t0(0, 8) + 2.1e-9 + 0.9e-9 - edge/2} 1 {t0(0, 8) + 2.1e-9 + 0.9e-9 + edge/2} 0
++ {t0(0, 9) + 2.1e-9 - edge/2} 0 {t0(0, 9) + 2.1e-9 + edge/2} 1 {t0(0, 9) + 2.1e-9 + 0.9e-9 - edge/2} 1 {t0(0, 9) + 2.1e-9 + 0.9e-9 + edge/2} 0
++ {t0(1, -1) + 2.1e-9 - edge/2} 0 {t0(1, -1) + 2.1e-9 + edge/2} 1 {t0(1, -1) + 2.1e-9 + 0.9e-9 - edge/2} 1 {t0(1, -1) + 2.1e-9 + 0.9e-9 + edge/2} 0
++ {t0(1, 0) + 2.1e-9 - edge/2} 0 {t0(1, 0) + 2.1e-9 + edge/2} 1 {t0(1, 0) + 2.1e-9 + 0.9e-9 - edge/2} 1 {t0(1, 0) + 2.1e-9 + 0.9e-9 + edge/2} 0
++ {t0(1, 1) + 2.1e-9 - edge/2} 0 {t0(1, 1) + 2.1e-9 + edge/2} 1 {t0(1, 1) + 2.1e-9 + 0.9e-9 - edge/2} 1 {t0(1, 1) + 2.1e-9 + 0.9e-9 + edge/2} 0
++ {t0(1, 2) + 2.1e-9 - edge/2} 0 {t0(1, 2) + 2.1e-9 + edge/2} 1 {t0(1, 2) + 2.1e-9 + 0.9e-9 - edge/2} 1 {t0(1, 2) + 2.1e-9 + 0.9e-9 + edge/2} 0
++ {t0(1, 3) + 2.1e-9 - edge/2} 0 {t0(1, 3) + 2.1e-9 + edge/2} 1 {t0(1, 3) + 2.1e-9 + 0.9e-9 - edge/2} 1 {t0(1, 3) + 2.1e-9 + 0.9e-9 + edge/2} 0
++ {t0(1, 4) + 2.1e-9 - edge/2} 0 {t0(1, 4) + 2.1e-9 + edge/2} 1 {t0(1, 4) + 2.1e-9 + 0.9e-9 - edge/2} 1 {t0(1, 4) + 2.1e-9 + 0.9e-9 + edge/2} 0
++ {t0(1, 5) + 2.1e-9 - edge/2} 0 {t0(1, 5) + 2.1e-9 + edge/2} 1 {t0(1, 5) + 2.1e-9 + 0.9e-9 - edge/2} 1 {t0(1, 5) + 2.1e-9 + 0.9e-9 + edge/2} 0
++ {t0(1, 6) + 2.1e-9 - edge/2} 0 {t0(1, 6) + 2.1e-9 + edge/2} 1 {t0(1, 6) + 2.1e-9 + 0.9e-9 - edge/2} 1 {t0(1, 6) + 2.1e-9 + 0.9e-9 + edge/2} 0
++ {t0(1, 7) + 2.1e-9 - edge/2} 0 {t0(1, 7) + 2.1e-9 + edge/2} 1 {t0(1, 7) + 2.1e-9 + 0.9e-9 - edge/2} 1 {t0(1, 7) + 2.1e-9 + 0.9e-9 + edge/2} 0
++ {t0(1, 8) + 2.1e-9 - edge/2} 0 {t0(1, 8) + 2.1e-9 + edge/2} 1 {t0(1, 8) + 2.1e-9 + 0.9e-9 - edge/2} 1 {t0(1, 8) + 2.1e-9 + 0.9e-9 + edge/2} 0
++ {t0(1, 9) + 2.1e-9 - edge/2} 0 {t0(1, 9) + 2.1e-9 + edge/2} 1 {t0(1, 9) + 2.1e-9 + 0.9e-9 - edge/2} 1 {t0(1, 9) + 2.1e-9 + 0.9e-9 + edge/2} 0
++ )
+vsigfine sigfine 0 pwl(0 0
++ {t0(1, -1) + 2.2e-9} 0 {t0(1, -1) + 2.2e-9 + edge} 1
++ )
+* vx leaves vref in cycles 2 and 4 as the held value would, and returns during rst. The DC
+* segments step it to 0.59 and 1.11 V.
+vvxwave vxwave_rel 0 pwl(0 0
++ {t0(0, 2)} 0 {t0(0, 2) + 0.45e-9} {-step} {t0(0, 2) + 2.1e-9} {-step} {t0(0, 2) + 2.1e-9 + 0.2e-9} 0
++ {t0(0, 4)} 0 {t0(0, 4) + 0.45e-9} {+step} {t0(0, 4) + 2.1e-9} {+step} {t0(0, 4) + 2.1e-9 + 0.2e-9} 0
++ {dc(0) + 0 + 3e-9} 0 {dc(0) + 0 + 3e-9 + 20e-12} -0.26 {dc(0) + 0 + 6e-9} -0.26 {dc(0) + 0 + 6e-9 + 20e-12} 0.26
++ {dc(0) + 0 + 9e-9} 0.26 {dc(0) + 0 + 9e-9 + 20e-12} 0 {dc(0) + 11e-9 + 3e-9} 0 {dc(0) + 11e-9 + 3e-9 + 20e-12} -0.26
++ {dc(0) + 11e-9 + 6e-9} -0.26 {dc(0) + 11e-9 + 6e-9 + 20e-12} 0.26 {dc(0) + 11e-9 + 9e-9} 0.26 {dc(0) + 11e-9 + 9e-9 + 20e-12} 0
++ {t0(1, 2)} 0 {t0(1, 2) + 0.45e-9} {-step} {t0(1, 2) + 2.1e-9} {-step} {t0(1, 2) + 2.1e-9 + 0.2e-9} 0
++ {t0(1, 4)} 0 {t0(1, 4) + 0.45e-9} {+step} {t0(1, 4) + 2.1e-9} {+step} {t0(1, 4) + 2.1e-9 + 0.2e-9} 0
++ {dc(1) + 0 + 3e-9} 0 {dc(1) + 0 + 3e-9 + 20e-12} -0.26 {dc(1) + 0 + 6e-9} -0.26 {dc(1) + 0 + 6e-9 + 20e-12} 0.26
++ {dc(1) + 0 + 9e-9} 0.26 {dc(1) + 0 + 9e-9 + 20e-12} 0 {dc(1) + 11e-9 + 3e-9} 0 {dc(1) + 11e-9 + 3e-9 + 20e-12} -0.26
++ {dc(1) + 11e-9 + 6e-9} -0.26 {dc(1) + 11e-9 + 6e-9 + 20e-12} 0.26 {dc(1) + 11e-9 + 9e-9} 0.26 {dc(1) + 11e-9 + 9e-9 + 20e-12} 0
++ )
+bvxwave vxwave 0 v = 0.85 + v(vxwave_rel)
 
 * SUPPLIES
-* Each tone comes from two sources, the second starting a whole number of periods after the first
-* with the opposite sign, so that the tone stops cleanly.
-vdddramp vddd_ramp 0 pwl(0 0 5e-9 {vdd})
-vtone1 vddd_tone1 vddd_ramp sin(0 25e-3 120e6 {at(260)} 0 0)
-vtone2 vddd_tone2 vddd_tone1 sin(0 -25e-3 120e6 {at(285)} 0 0)
-vtone3 vddd_tone3 vddd_tone2 sin(0 25e-3 10e6 {at(290)} 0 0)
-vtone4 vddd vddd_tone3 sin(0 -25e-3 10e6 {at(390)} 0 0)
+* Pump n runs at the corner's rail and carries the tones; l and h run at 1.7 and 1.9 V. Each tone
+* comes from two sources, the second starting a whole number of periods later with the opposite
+* sign, so that the tone stops cleanly.
+vtone0a vddd_n0a vddd_ramp sin(0 25e-3 120e6 {dc(0) + 26e-9} 0 0)
+vtone0b vddd_n0b vddd_n0a sin(0 -25e-3 120e6 {dc(0) + 26e-9 + 3/120e6} 0 0)
+vtone0c vddd_n0c vddd_n0b sin(0 25e-3 10e6 {dc(0) + 54e-9} 0 0)
+vtone0d vddd_n0d vddd_n0c sin(0 -25e-3 10e6 {dc(0) + 54e-9 + 1/10e6} 0 0)
+vtone1a vddd_n1a vddd_n0d sin(0 25e-3 120e6 {dc(1) + 26e-9} 0 0)
+vtone1b vddd_n1b vddd_n1a sin(0 -25e-3 120e6 {dc(1) + 26e-9 + 3/120e6} 0 0)
+vtone1c vddd_n1c vddd_n1b sin(0 25e-3 10e6 {dc(1) + 54e-9} 0 0)
+vtone1d vddd_n vddd_n1c sin(0 -25e-3 10e6 {dc(1) + 54e-9 + 1/10e6} 0 0)
+vdddn vddd_ramp 0 pwl(0 0 5e-9 {vdd})
+vdddl vddd_l 0 pwl(0 0 5e-9 1.7)
+vdddh vddd_h 0 pwl(0 0 5e-9 1.9)
 vdda vdda 0 pwl(0 0 5e-9 {vdda})
 vss vss 0 0
-iref iref 0 pwl(0 0 5e-9 20e-6)
 
-* OUTPUT NODE
-* Held at 0.85 V and stepped over the output range while up, then dn, stays on.
-vvx vx 0 pwl(0 0.85
-+ {at(60)} 0.85 {at(60) + 20e-12} 0.63 {at(72)} 0.63 {at(72) + 20e-12} 0.74
-+ {at(84)} 0.74 {at(84) + 20e-12} 0.85 {at(96)} 0.85 {at(96) + 20e-12} 0.96
-+ {at(108)} 0.96 {at(108) + 20e-12} 1.07 {at(125)} 1.07 {at(125) + 20e-12} 0.63
-+ {at(137)} 0.63 {at(137) + 20e-12} 0.74 {at(149)} 0.74 {at(149) + 20e-12} 0.85
-+ {at(161)} 0.85 {at(161) + 20e-12} 0.96 {at(173)} 0.96 {at(173) + 20e-12} 1.07
-+ {at(185)} 1.07 {at(185) + 20e-12} 0.85)
+* OUTPUT STAGE OF THE PFD
+* Sizes of pfd_drive in spice/pfd.spice, which drives up and dn.
+.subckt bench_drive a y vddd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xp y a vddd vddd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+.ends
 
-* LOGIC INPUTS
-* 2 ns pulses for the currents, long steps for the swing, six cycles of zero-skew pulses in each
-* range, and up alone under the supply tones.
-vupsource upsource 0 pwl(0 0
-+ {rise(0)} 0 {rise(0) + edge} {vdd} {rise(2)} {vdd} {rise(2) + edge} 0
-+ {rise(30)} 0 {rise(30) + edge} {vdd} {rise(32)} {vdd} {rise(32) + edge} 0
-+ {rise(60)} 0 {rise(60) + edge} {vdd} {rise(120)} {vdd} {rise(120) + edge} 0
-+ {wide_on(0)} 0 {wide_on(0) + edge} {vdd} {wide_on(0) + pulse} {vdd} {wide_on(0) + pulse + edge} 0
-+ {wide_on(1)} 0 {wide_on(1) + edge} {vdd} {wide_on(1) + pulse} {vdd} {wide_on(1) + pulse + edge} 0
-+ {wide_on(2)} 0 {wide_on(2) + edge} {vdd} {wide_on(2) + pulse} {vdd} {wide_on(2) + pulse + edge} 0
-+ {wide_on(3)} 0 {wide_on(3) + edge} {vdd} {wide_on(3) + pulse} {vdd} {wide_on(3) + pulse + edge} 0
-+ {wide_on(4)} 0 {wide_on(4) + edge} {vdd} {wide_on(4) + pulse} {vdd} {wide_on(4) + pulse + edge} 0
-+ {wide_on(5)} 0 {wide_on(5) + edge} {vdd} {wide_on(5) + pulse} {vdd} {wide_on(5) + pulse + edge} 0
-+ {fine_on(0)} 0 {fine_on(0) + edge} {vdd} {fine_on(0) + pulse} {vdd} {fine_on(0) + pulse + edge} 0
-+ {fine_on(1)} 0 {fine_on(1) + edge} {vdd} {fine_on(1) + pulse} {vdd} {fine_on(1) + pulse + edge} 0
-+ {fine_on(2)} 0 {fine_on(2) + edge} {vdd} {fine_on(2) + pulse} {vdd} {fine_on(2) + pulse + edge} 0
-+ {fine_on(3)} 0 {fine_on(3) + edge} {vdd} {fine_on(3) + pulse} {vdd} {fine_on(3) + pulse + edge} 0
-+ {fine_on(4)} 0 {fine_on(4) + edge} {vdd} {fine_on(4) + pulse} {vdd} {fine_on(4) + pulse + edge} 0
-+ {fine_on(5)} 0 {fine_on(5) + edge} {vdd} {fine_on(5) + pulse} {vdd} {fine_on(5) + pulse + edge} 0
-+ {rise(255)} 0 {rise(255) + edge} {vdd})
-rup upsource up 50
-vdnsource dnsource 0 pwl(0 0
-+ {rise(10)} 0 {rise(10) + edge} {vdd} {rise(12)} {vdd} {rise(12) + edge} 0
-+ {rise(40)} 0 {rise(40) + edge} {vdd} {rise(42)} {vdd} {rise(42) + edge} 0
-+ {rise(125)} 0 {rise(125) + edge} {vdd} {rise(185)} {vdd} {rise(185) + edge} 0
-+ {wide_on(0)} 0 {wide_on(0) + edge} {vdd} {wide_on(0) + pulse} {vdd} {wide_on(0) + pulse + edge} 0
-+ {wide_on(1)} 0 {wide_on(1) + edge} {vdd} {wide_on(1) + pulse} {vdd} {wide_on(1) + pulse + edge} 0
-+ {wide_on(2)} 0 {wide_on(2) + edge} {vdd} {wide_on(2) + pulse} {vdd} {wide_on(2) + pulse + edge} 0
-+ {wide_on(3)} 0 {wide_on(3) + edge} {vdd} {wide_on(3) + pulse} {vdd} {wide_on(3) + pulse + edge} 0
-+ {wide_on(4)} 0 {wide_on(4) + edge} {vdd} {wide_on(4) + pulse} {vdd} {wide_on(4) + pulse + edge} 0
-+ {wide_on(5)} 0 {wide_on(5) + edge} {vdd} {wide_on(5) + pulse} {vdd} {wide_on(5) + pulse + edge} 0
-+ {fine_on(0)} 0 {fine_on(0) + edge} {vdd} {fine_on(0) + pulse} {vdd} {fine_on(0) + pulse + edge} 0
-+ {fine_on(1)} 0 {fine_on(1) + edge} {vdd} {fine_on(1) + pulse} {vdd} {fine_on(1) + pulse + edge} 0
-+ {fine_on(2)} 0 {fine_on(2) + edge} {vdd} {fine_on(2) + pulse} {vdd} {fine_on(2) + pulse + edge} 0
-+ {fine_on(3)} 0 {fine_on(3) + edge} {vdd} {fine_on(3) + pulse} {vdd} {fine_on(3) + pulse + edge} 0
-+ {fine_on(4)} 0 {fine_on(4) + edge} {vdd} {fine_on(4) + pulse} {vdd} {fine_on(4) + pulse + edge} 0
-+ {fine_on(5)} 0 {fine_on(5) + edge} {vdd} {fine_on(5) + pulse} {vdd} {fine_on(5) + pulse + edge} 0)
-rdn dnsource dn 50
-vfinelsource finelsource 0 pwl(0 0
-+ {rise(20)} 0 {rise(20) + edge} {vdd} {rise(50)} {vdd} {rise(50) + edge} 0
-+ {rise(220)} 0 {rise(220) + edge} {vdd} {rise(250)} {vdd} {rise(250) + edge} 0)
-rfinel finelsource finel 50
+* Sizes of pfd_drive_b, which drives dnb.
+.subckt bench_drive_b a y vddd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xp y a vddd vddd sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.9232 as=2.9232 pd=20.74 ps=20.74
+.ends
 
-* BLOCKS AND LOADS
-xpump up dn finel vx ibp ibpc ibn ibnc vddd vss pump
-xbias iref ibp ibpc ibn ibnc ibuf vdda vss bias
-xbufferdiode ibuf ibuf vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-cup up vss 6f
-cdn dn vss 6f
-cfinel finel vss 6f
-cibp ibp vss 5f
-cibpc ibpc vss 5f
-cibn ibn vss 5f
-cibnc ibnc vss 5f
-cibuf ibuf vss 5f
+* PUMPS
+bqupbn qupb_n 0 v = v(vddd_n)*(1 - v(sigup))
+bqdnn qdn_n 0 v = v(vddd_n)*v(sigdn)
+brstn rst_n 0 v = v(vddd_n)*v(sigrst)
+bfinen finel_n 0 v = v(vddd_n)*v(sigfine)
+xupdriven qupb_n up_n vddd_n vss bench_drive
+xdnbdriven qdn_n dnb_n vddd_n vss bench_drive_b
+cupn up_n vss 6f
+cdnbn dnb_n vss 6f
+vvxn vx_n vxwave 0
+vvrefn vref_n 0 0.85
+irefn iref_n 0 pwl(0 0 5e-9 20e-6)
+xpumpn up_n dnb_n rst_n finel_n vx_n vref_n ibp_n ibpc_n ibn_n ibnc_n vddd_n vss pump
+xbiasn iref_n ibp_n ibpc_n ibn_n ibnc_n ibuf_n vdda vss bias
+xbufferdioden ibuf_n ibuf_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+cibpn ibp_n vss 5f
+cibpcn ibpc_n vss 5f
+cibnn ibn_n vss 5f
+cibncn ibnc_n vss 5f
 
-* Gear integration keeps the current of the ideal vx source free of trapezoidal ringing, and
+bqupbl qupb_l 0 v = v(vddd_l)*(1 - v(sigup))
+bqdnl qdn_l 0 v = v(vddd_l)*v(sigdn)
+brstl rst_l 0 v = v(vddd_l)*v(sigrst)
+bfinel finel_l 0 v = v(vddd_l)*v(sigfine)
+xupdrivel qupb_l up_l vddd_l vss bench_drive
+xdnbdrivel qdn_l dnb_l vddd_l vss bench_drive_b
+cupl up_l vss 6f
+cdnbl dnb_l vss 6f
+vvxl vx_l vxwave 0
+vvrefl vref_l 0 0.85
+irefl iref_l 0 pwl(0 0 5e-9 20e-6)
+xpumpl up_l dnb_l rst_l finel_l vx_l vref_l ibp_l ibpc_l ibn_l ibnc_l vddd_l vss pump
+xbiasl iref_l ibp_l ibpc_l ibn_l ibnc_l ibuf_l vdda vss bias
+xbufferdiodel ibuf_l ibuf_l vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+cibpl ibp_l vss 5f
+cibpcl ibpc_l vss 5f
+cibnl ibn_l vss 5f
+cibncl ibnc_l vss 5f
+
+bqupbh qupb_h 0 v = v(vddd_h)*(1 - v(sigup))
+bqdnh qdn_h 0 v = v(vddd_h)*v(sigdn)
+brsth rst_h 0 v = v(vddd_h)*v(sigrst)
+bfineh finel_h 0 v = v(vddd_h)*v(sigfine)
+xupdriveh qupb_h up_h vddd_h vss bench_drive
+xdnbdriveh qdn_h dnb_h vddd_h vss bench_drive_b
+cuph up_h vss 6f
+cdnbh dnb_h vss 6f
+vvxh vx_h vxwave 0
+vvrefh vref_h 0 0.85
+irefh iref_h 0 pwl(0 0 5e-9 20e-6)
+xpumph up_h dnb_h rst_h finel_h vx_h vref_h ibp_h ibpc_h ibn_h ibnc_h vddd_h vss pump
+xbiash iref_h ibp_h ibpc_h ibn_h ibnc_h ibuf_h vdda vss bias
+xbufferdiodeh ibuf_h ibuf_h vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+cibph ibp_h vss 5f
+cibpch ibpc_h vss 5f
+cibnh ibn_h vss 5f
+cibnch ibnc_h vss 5f
+
+* Gear integration keeps the current of the ideal vx sources free of trapezoidal ringing, and
 * minbreak stops ngspice from stalling where source breakpoints lie close together.
 .option method=gear minbreak=1e-15
-.tran 50e-12 {at(395)}
-.save i(vvx) i(vdddramp) i(vdda)
+.tran 20e-12 {t0(1, 10) + 160e-9} 0 50e-12
+.save i(vvxn) i(vvxl) i(vvxh) v(ibp_n) v(ibpc_n) v(ibn_n) v(ibnc_n)
 
 .control
 run
 
-* CURRENTS
-* A pulse sees the current 0.5 to 1.5 ns after its edge, once the switched nodes have settled.
-let from = settle - 5e-9
-let to = settle - 1e-9
-meas tran leak avg i(vvx) from=$&from to=$&to
-meas tran biassupply avg i(vdda) from=$&from to=$&to
-let from = settle + 0.5e-9
-let to = from + 1e-9
-meas tran upwide avg i(vvx) from=$&from to=$&to
-let from = from + 10e-9
-let to = to + 10e-9
-meas tran dnwide avg i(vvx) from=$&from to=$&to
-let from = from + 20e-9
-let to = to + 20e-9
-meas tran upfine avg i(vvx) from=$&from to=$&to
-let from = from + 10e-9
-let to = to + 10e-9
-meas tran dnfine avg i(vvx) from=$&from to=$&to
-let iu_up_ua = upwide*1e6
-let iu_dn_ua = -dnwide*1e6
-let fine_ratio = upfine/upwide
-let mismatch_wide = 200*abs(upwide + dnwide)/(upwide - dnwide)
-let mismatch_fine = 200*abs(upfine + dnfine)/(upfine - dnfine)
-let updn_mismatch_pct = mismatch_wide
-if mismatch_fine gt mismatch_wide
-  let updn_mismatch_pct = mismatch_fine
-end
-echo "iu_up_ua = $&iu_up_ua"
-echo "iu_dn_ua = $&iu_dn_ua"
-echo "updn_mismatch_pct = $&updn_mismatch_pct"
-echo "fine_ratio = $&fine_ratio"
+* Raw readings only; benches/figures.py pump turns them into figures.
 
-* OUTPUT SWING
-* Each vx level is read over the last 2 ns of its 12 ns step, against the level of 0.85 V.
-let from = settle + 94e-9
-let to = from + 2e-9
-meas tran upmid avg i(vvx) from=$&from to=$&to
-let from = from + 65e-9
-let to = to + 65e-9
-meas tran dnmid avg i(vvx) from=$&from to=$&to
-let swing = 0
-foreach step 72 84 108 120
-  let to = settle + $step*1e-9
-  let from = to - 2e-9
-  meas tran upstep avg i(vvx) from=$&from to=$&to
-  let change = abs(upstep/upmid - 1)
-  if change gt swing
-    let swing = change
-  end
-  let from = from + 65e-9
-  let to = to + 65e-9
-  meas tran dnstep avg i(vvx) from=$&from to=$&to
-  let change = abs(dnstep/dnmid - 1)
-  if change gt swing
-    let swing = change
-  end
-end
-let swing_change_pct = swing*100
-echo "swing_change_pct = $&swing_change_pct"
+* WIDE RANGE
+let base = settle + 0*block
 
-* SUPPLY RIPPLE
-* Peak to peak over the last two periods of the 120 MHz tone and the one period of the 10 MHz tone.
-let from = settle + 285e-9 - 2/120e6
-let to = settle + 285e-9
-meas tran fastmax max i(vvx) from=$&from to=$&to
-meas tran fastmin min i(vvx) from=$&from to=$&to
-meas tran fastmean avg i(vvx) from=$&from to=$&to
-let from = settle + 290e-9
+* charge of a cycle, from 0.2 ns before its edge to 1 ns after it, when the hold switch opens
+let from = base + 1*period - 0.2e-9
+let to = from + 1.2e-9
+meas tran q_zero_wide_n integ i(vvxn) from=$&from to=$&to
+echo "reading q_zero_wide_n $&q_zero_wide_n"
+let from = base + 3*period - 0.2e-9
+let to = from + 1.2e-9
+meas tran q_after_minus_wide_n integ i(vvxn) from=$&from to=$&to
+echo "reading q_after_minus_wide_n $&q_after_minus_wide_n"
+let from = base + 5*period - 0.2e-9
+let to = from + 1.2e-9
+meas tran q_after_plus_wide_n integ i(vvxn) from=$&from to=$&to
+echo "reading q_after_plus_wide_n $&q_after_plus_wide_n"
+let from = base + 6*period - 0.2e-9
+let to = from + 1.2e-9
+meas tran q_up150_wide_n integ i(vvxn) from=$&from to=$&to
+echo "reading q_up150_wide_n $&q_up150_wide_n"
+let from = base + 7*period - 0.2e-9
+let to = from + 1.2e-9
+meas tran q_dn150_wide_n integ i(vvxn) from=$&from to=$&to
+echo "reading q_dn150_wide_n $&q_dn150_wide_n"
+let from = base + 8*period - 0.2e-9
+let to = from + 1.2e-9
+meas tran q_up350_wide_n integ i(vvxn) from=$&from to=$&to
+echo "reading q_up350_wide_n $&q_up350_wide_n"
+let from = base + 9*period - 0.2e-9
+let to = from + 1.2e-9
+meas tran q_dn350_wide_n integ i(vvxn) from=$&from to=$&to
+echo "reading q_dn350_wide_n $&q_dn350_wide_n"
+let from = base + 1*period - 0.2e-9
+let to = from + 1.2e-9
+meas tran q_zero_wide_l integ i(vvxl) from=$&from to=$&to
+echo "reading q_zero_wide_l $&q_zero_wide_l"
+let from = base + 6*period - 0.2e-9
+let to = from + 1.2e-9
+meas tran q_up150_wide_l integ i(vvxl) from=$&from to=$&to
+echo "reading q_up150_wide_l $&q_up150_wide_l"
+let from = base + 7*period - 0.2e-9
+let to = from + 1.2e-9
+meas tran q_dn150_wide_l integ i(vvxl) from=$&from to=$&to
+echo "reading q_dn150_wide_l $&q_dn150_wide_l"
+let from = base + 8*period - 0.2e-9
+let to = from + 1.2e-9
+meas tran q_up350_wide_l integ i(vvxl) from=$&from to=$&to
+echo "reading q_up350_wide_l $&q_up350_wide_l"
+let from = base + 9*period - 0.2e-9
+let to = from + 1.2e-9
+meas tran q_dn350_wide_l integ i(vvxl) from=$&from to=$&to
+echo "reading q_dn350_wide_l $&q_dn350_wide_l"
+let from = base + 1*period - 0.2e-9
+let to = from + 1.2e-9
+meas tran q_zero_wide_h integ i(vvxh) from=$&from to=$&to
+echo "reading q_zero_wide_h $&q_zero_wide_h"
+let from = base + 6*period - 0.2e-9
+let to = from + 1.2e-9
+meas tran q_up150_wide_h integ i(vvxh) from=$&from to=$&to
+echo "reading q_up150_wide_h $&q_up150_wide_h"
+let from = base + 7*period - 0.2e-9
+let to = from + 1.2e-9
+meas tran q_dn150_wide_h integ i(vvxh) from=$&from to=$&to
+echo "reading q_dn150_wide_h $&q_dn150_wide_h"
+let from = base + 8*period - 0.2e-9
+let to = from + 1.2e-9
+meas tran q_up350_wide_h integ i(vvxh) from=$&from to=$&to
+echo "reading q_up350_wide_h $&q_up350_wide_h"
+let from = base + 9*period - 0.2e-9
+let to = from + 1.2e-9
+meas tran q_dn350_wide_h integ i(vvxh) from=$&from to=$&to
+echo "reading q_dn350_wide_h $&q_dn350_wide_h"
+
+* DC currents over the last ns of each 3 ns level
+let to = base + 40e-9 + 3e-9
+let from = to - 1e-9
+meas tran i_up_mid_wide_n avg i(vvxn) from=$&from to=$&to
+echo "reading i_up_mid_wide_n $&i_up_mid_wide_n"
+let to = base + 40e-9 + 6e-9
+let from = to - 1e-9
+meas tran i_up_low_wide_n avg i(vvxn) from=$&from to=$&to
+echo "reading i_up_low_wide_n $&i_up_low_wide_n"
+let to = base + 40e-9 + 9e-9
+let from = to - 1e-9
+meas tran i_up_high_wide_n avg i(vvxn) from=$&from to=$&to
+echo "reading i_up_high_wide_n $&i_up_high_wide_n"
+let to = base + 40e-9 + 14e-9
+let from = to - 1e-9
+meas tran i_dn_mid_wide_n avg i(vvxn) from=$&from to=$&to
+echo "reading i_dn_mid_wide_n $&i_dn_mid_wide_n"
+let to = base + 40e-9 + 17e-9
+let from = to - 1e-9
+meas tran i_dn_low_wide_n avg i(vvxn) from=$&from to=$&to
+echo "reading i_dn_low_wide_n $&i_dn_low_wide_n"
+let to = base + 40e-9 + 20e-9
+let from = to - 1e-9
+meas tran i_dn_high_wide_n avg i(vvxn) from=$&from to=$&to
+echo "reading i_dn_high_wide_n $&i_dn_high_wide_n"
+let to = base + 40e-9 + 3e-9
+let from = to - 1e-9
+meas tran i_up_mid_wide_l avg i(vvxl) from=$&from to=$&to
+echo "reading i_up_mid_wide_l $&i_up_mid_wide_l"
+let to = base + 40e-9 + 14e-9
+let from = to - 1e-9
+meas tran i_dn_mid_wide_l avg i(vvxl) from=$&from to=$&to
+echo "reading i_dn_mid_wide_l $&i_dn_mid_wide_l"
+let to = base + 40e-9 + 3e-9
+let from = to - 1e-9
+meas tran i_up_mid_wide_h avg i(vvxh) from=$&from to=$&to
+echo "reading i_up_mid_wide_h $&i_up_mid_wide_h"
+let to = base + 40e-9 + 14e-9
+let from = to - 1e-9
+meas tran i_dn_mid_wide_h avg i(vvxh) from=$&from to=$&to
+echo "reading i_dn_mid_wide_h $&i_dn_mid_wide_h"
+
+* supply tones: the last two periods at 120 MHz, the one period at 10 MHz
+let from = base + 66e-9 + 1/120e6
+let to = from + 2/120e6
+meas tran ripple_fast_max_wide max i(vvxn) from=$&from to=$&to
+echo "reading ripple_fast_max_wide $&ripple_fast_max_wide"
+meas tran ripple_fast_min_wide min i(vvxn) from=$&from to=$&to
+echo "reading ripple_fast_min_wide $&ripple_fast_min_wide"
+meas tran ripple_fast_avg_wide avg i(vvxn) from=$&from to=$&to
+echo "reading ripple_fast_avg_wide $&ripple_fast_avg_wide"
+let from = base + 94e-9
 let to = from + 1/10e6
-meas tran slowmax max i(vvx) from=$&from to=$&to
-meas tran slowmin min i(vvx) from=$&from to=$&to
-meas tran slowmean avg i(vvx) from=$&from to=$&to
-let ripple_fast = 100*(fastmax - fastmin)/fastmean
-let ripple_slow = 100*(slowmax - slowmin)/slowmean
-let up_ripple_pct = ripple_fast
-if ripple_slow gt ripple_fast
-  let up_ripple_pct = ripple_slow
-end
-echo "up_ripple_pct = $&up_ripple_pct"
+meas tran ripple_slow_max_wide max i(vvxn) from=$&from to=$&to
+echo "reading ripple_slow_max_wide $&ripple_slow_max_wide"
+meas tran ripple_slow_min_wide min i(vvxn) from=$&from to=$&to
+echo "reading ripple_slow_min_wide $&ripple_slow_min_wide"
+meas tran ripple_slow_avg_wide avg i(vvxn) from=$&from to=$&to
+echo "reading ripple_slow_avg_wide $&ripple_slow_avg_wide"
 
-* CHARGE AT ZERO SKEW
-* The last of six wide cycles, from just before its pulses to just before the next edge.
-let from = settle + 195e-9 + 5*period - 0.5e-9
-let to = from + period
-meas tran chargewide integ i(vvx) from=$&from to=$&to
-let charge_offset_fc = chargewide*1e15
-let off_leak_na = leak*1e9
-echo "charge_offset_fc = $&charge_offset_fc"
-echo "off_leak_na = $&off_leak_na"
+* bias lines around the zero-skew cycle: level before the edges, extremes while the legs conduct
+let from = base + period - 0.3e-9
+let to = from + 0.2e-9
+meas tran ibp_rest_wide avg v(ibp_n) from=$&from to=$&to
+echo "reading ibp_rest_wide $&ibp_rest_wide"
+let from = base + period - 0.1e-9
+let to = from + 1.1e-9
+meas tran ibp_max_wide max v(ibp_n) from=$&from to=$&to
+echo "reading ibp_max_wide $&ibp_max_wide"
+meas tran ibp_min_wide min v(ibp_n) from=$&from to=$&to
+echo "reading ibp_min_wide $&ibp_min_wide"
+let from = base + period - 0.3e-9
+let to = from + 0.2e-9
+meas tran ibpc_rest_wide avg v(ibpc_n) from=$&from to=$&to
+echo "reading ibpc_rest_wide $&ibpc_rest_wide"
+let from = base + period - 0.1e-9
+let to = from + 1.1e-9
+meas tran ibpc_max_wide max v(ibpc_n) from=$&from to=$&to
+echo "reading ibpc_max_wide $&ibpc_max_wide"
+meas tran ibpc_min_wide min v(ibpc_n) from=$&from to=$&to
+echo "reading ibpc_min_wide $&ibpc_min_wide"
+let from = base + period - 0.3e-9
+let to = from + 0.2e-9
+meas tran ibn_rest_wide avg v(ibn_n) from=$&from to=$&to
+echo "reading ibn_rest_wide $&ibn_rest_wide"
+let from = base + period - 0.1e-9
+let to = from + 1.1e-9
+meas tran ibn_max_wide max v(ibn_n) from=$&from to=$&to
+echo "reading ibn_max_wide $&ibn_max_wide"
+meas tran ibn_min_wide min v(ibn_n) from=$&from to=$&to
+echo "reading ibn_min_wide $&ibn_min_wide"
+let from = base + period - 0.3e-9
+let to = from + 0.2e-9
+meas tran ibnc_rest_wide avg v(ibnc_n) from=$&from to=$&to
+echo "reading ibnc_rest_wide $&ibnc_rest_wide"
+let from = base + period - 0.1e-9
+let to = from + 1.1e-9
+meas tran ibnc_max_wide max v(ibnc_n) from=$&from to=$&to
+echo "reading ibnc_max_wide $&ibnc_max_wide"
+meas tran ibnc_min_wide min v(ibnc_n) from=$&from to=$&to
+echo "reading ibnc_min_wide $&ibnc_min_wide"
 
-* POWER
-* Pump rail over five fine cycles at zero skew, bias rail before the first pulse.
-let from = settle + 225e-9 + period - 0.5e-9
-let to = from + 5*period
-meas tran pumpsupply avg i(vdddramp) from=$&from to=$&to
-let pump_power_mw = -pumpsupply*rail*1e3
-let bias_power_mw = -biassupply*analog_rail*1e3
-echo "pump_power_mw = $&pump_power_mw"
-echo "bias_power_mw = $&bias_power_mw"
+* FINE RANGE
+let base = settle + 1*block
+
+* charge of a cycle, from 0.2 ns before its edge to 1 ns after it, when the hold switch opens
+let from = base + 1*period - 0.2e-9
+let to = from + 1.2e-9
+meas tran q_zero_fine_n integ i(vvxn) from=$&from to=$&to
+echo "reading q_zero_fine_n $&q_zero_fine_n"
+let from = base + 3*period - 0.2e-9
+let to = from + 1.2e-9
+meas tran q_after_minus_fine_n integ i(vvxn) from=$&from to=$&to
+echo "reading q_after_minus_fine_n $&q_after_minus_fine_n"
+let from = base + 5*period - 0.2e-9
+let to = from + 1.2e-9
+meas tran q_after_plus_fine_n integ i(vvxn) from=$&from to=$&to
+echo "reading q_after_plus_fine_n $&q_after_plus_fine_n"
+let from = base + 6*period - 0.2e-9
+let to = from + 1.2e-9
+meas tran q_up150_fine_n integ i(vvxn) from=$&from to=$&to
+echo "reading q_up150_fine_n $&q_up150_fine_n"
+let from = base + 7*period - 0.2e-9
+let to = from + 1.2e-9
+meas tran q_dn150_fine_n integ i(vvxn) from=$&from to=$&to
+echo "reading q_dn150_fine_n $&q_dn150_fine_n"
+let from = base + 8*period - 0.2e-9
+let to = from + 1.2e-9
+meas tran q_up350_fine_n integ i(vvxn) from=$&from to=$&to
+echo "reading q_up350_fine_n $&q_up350_fine_n"
+let from = base + 9*period - 0.2e-9
+let to = from + 1.2e-9
+meas tran q_dn350_fine_n integ i(vvxn) from=$&from to=$&to
+echo "reading q_dn350_fine_n $&q_dn350_fine_n"
+let from = base + 1*period - 0.2e-9
+let to = from + 1.2e-9
+meas tran q_zero_fine_l integ i(vvxl) from=$&from to=$&to
+echo "reading q_zero_fine_l $&q_zero_fine_l"
+let from = base + 6*period - 0.2e-9
+let to = from + 1.2e-9
+meas tran q_up150_fine_l integ i(vvxl) from=$&from to=$&to
+echo "reading q_up150_fine_l $&q_up150_fine_l"
+let from = base + 7*period - 0.2e-9
+let to = from + 1.2e-9
+meas tran q_dn150_fine_l integ i(vvxl) from=$&from to=$&to
+echo "reading q_dn150_fine_l $&q_dn150_fine_l"
+let from = base + 8*period - 0.2e-9
+let to = from + 1.2e-9
+meas tran q_up350_fine_l integ i(vvxl) from=$&from to=$&to
+echo "reading q_up350_fine_l $&q_up350_fine_l"
+let from = base + 9*period - 0.2e-9
+let to = from + 1.2e-9
+meas tran q_dn350_fine_l integ i(vvxl) from=$&from to=$&to
+echo "reading q_dn350_fine_l $&q_dn350_fine_l"
+let from = base + 1*period - 0.2e-9
+let to = from + 1.2e-9
+meas tran q_zero_fine_h integ i(vvxh) from=$&from to=$&to
+echo "reading q_zero_fine_h $&q_zero_fine_h"
+let from = base + 6*period - 0.2e-9
+let to = from + 1.2e-9
+meas tran q_up150_fine_h integ i(vvxh) from=$&from to=$&to
+echo "reading q_up150_fine_h $&q_up150_fine_h"
+let from = base + 7*period - 0.2e-9
+let to = from + 1.2e-9
+meas tran q_dn150_fine_h integ i(vvxh) from=$&from to=$&to
+echo "reading q_dn150_fine_h $&q_dn150_fine_h"
+let from = base + 8*period - 0.2e-9
+let to = from + 1.2e-9
+meas tran q_up350_fine_h integ i(vvxh) from=$&from to=$&to
+echo "reading q_up350_fine_h $&q_up350_fine_h"
+let from = base + 9*period - 0.2e-9
+let to = from + 1.2e-9
+meas tran q_dn350_fine_h integ i(vvxh) from=$&from to=$&to
+echo "reading q_dn350_fine_h $&q_dn350_fine_h"
+
+* DC currents over the last ns of each 3 ns level
+let to = base + 40e-9 + 3e-9
+let from = to - 1e-9
+meas tran i_up_mid_fine_n avg i(vvxn) from=$&from to=$&to
+echo "reading i_up_mid_fine_n $&i_up_mid_fine_n"
+let to = base + 40e-9 + 6e-9
+let from = to - 1e-9
+meas tran i_up_low_fine_n avg i(vvxn) from=$&from to=$&to
+echo "reading i_up_low_fine_n $&i_up_low_fine_n"
+let to = base + 40e-9 + 9e-9
+let from = to - 1e-9
+meas tran i_up_high_fine_n avg i(vvxn) from=$&from to=$&to
+echo "reading i_up_high_fine_n $&i_up_high_fine_n"
+let to = base + 40e-9 + 14e-9
+let from = to - 1e-9
+meas tran i_dn_mid_fine_n avg i(vvxn) from=$&from to=$&to
+echo "reading i_dn_mid_fine_n $&i_dn_mid_fine_n"
+let to = base + 40e-9 + 17e-9
+let from = to - 1e-9
+meas tran i_dn_low_fine_n avg i(vvxn) from=$&from to=$&to
+echo "reading i_dn_low_fine_n $&i_dn_low_fine_n"
+let to = base + 40e-9 + 20e-9
+let from = to - 1e-9
+meas tran i_dn_high_fine_n avg i(vvxn) from=$&from to=$&to
+echo "reading i_dn_high_fine_n $&i_dn_high_fine_n"
+let to = base + 40e-9 + 3e-9
+let from = to - 1e-9
+meas tran i_up_mid_fine_l avg i(vvxl) from=$&from to=$&to
+echo "reading i_up_mid_fine_l $&i_up_mid_fine_l"
+let to = base + 40e-9 + 14e-9
+let from = to - 1e-9
+meas tran i_dn_mid_fine_l avg i(vvxl) from=$&from to=$&to
+echo "reading i_dn_mid_fine_l $&i_dn_mid_fine_l"
+let to = base + 40e-9 + 3e-9
+let from = to - 1e-9
+meas tran i_up_mid_fine_h avg i(vvxh) from=$&from to=$&to
+echo "reading i_up_mid_fine_h $&i_up_mid_fine_h"
+let to = base + 40e-9 + 14e-9
+let from = to - 1e-9
+meas tran i_dn_mid_fine_h avg i(vvxh) from=$&from to=$&to
+echo "reading i_dn_mid_fine_h $&i_dn_mid_fine_h"
+
+* supply tones: the last two periods at 120 MHz, the one period at 10 MHz
+let from = base + 66e-9 + 1/120e6
+let to = from + 2/120e6
+meas tran ripple_fast_max_fine max i(vvxn) from=$&from to=$&to
+echo "reading ripple_fast_max_fine $&ripple_fast_max_fine"
+meas tran ripple_fast_min_fine min i(vvxn) from=$&from to=$&to
+echo "reading ripple_fast_min_fine $&ripple_fast_min_fine"
+meas tran ripple_fast_avg_fine avg i(vvxn) from=$&from to=$&to
+echo "reading ripple_fast_avg_fine $&ripple_fast_avg_fine"
+let from = base + 94e-9
+let to = from + 1/10e6
+meas tran ripple_slow_max_fine max i(vvxn) from=$&from to=$&to
+echo "reading ripple_slow_max_fine $&ripple_slow_max_fine"
+meas tran ripple_slow_min_fine min i(vvxn) from=$&from to=$&to
+echo "reading ripple_slow_min_fine $&ripple_slow_min_fine"
+meas tran ripple_slow_avg_fine avg i(vvxn) from=$&from to=$&to
+echo "reading ripple_slow_avg_fine $&ripple_slow_avg_fine"
+
+* bias lines around the zero-skew cycle: level before the edges, extremes while the legs conduct
+let from = base + period - 0.3e-9
+let to = from + 0.2e-9
+meas tran ibp_rest_fine avg v(ibp_n) from=$&from to=$&to
+echo "reading ibp_rest_fine $&ibp_rest_fine"
+let from = base + period - 0.1e-9
+let to = from + 1.1e-9
+meas tran ibp_max_fine max v(ibp_n) from=$&from to=$&to
+echo "reading ibp_max_fine $&ibp_max_fine"
+meas tran ibp_min_fine min v(ibp_n) from=$&from to=$&to
+echo "reading ibp_min_fine $&ibp_min_fine"
+let from = base + period - 0.3e-9
+let to = from + 0.2e-9
+meas tran ibpc_rest_fine avg v(ibpc_n) from=$&from to=$&to
+echo "reading ibpc_rest_fine $&ibpc_rest_fine"
+let from = base + period - 0.1e-9
+let to = from + 1.1e-9
+meas tran ibpc_max_fine max v(ibpc_n) from=$&from to=$&to
+echo "reading ibpc_max_fine $&ibpc_max_fine"
+meas tran ibpc_min_fine min v(ibpc_n) from=$&from to=$&to
+echo "reading ibpc_min_fine $&ibpc_min_fine"
+let from = base + period - 0.3e-9
+let to = from + 0.2e-9
+meas tran ibn_rest_fine avg v(ibn_n) from=$&from to=$&to
+echo "reading ibn_rest_fine $&ibn_rest_fine"
+let from = base + period - 0.1e-9
+let to = from + 1.1e-9
+meas tran ibn_max_fine max v(ibn_n) from=$&from to=$&to
+echo "reading ibn_max_fine $&ibn_max_fine"
+meas tran ibn_min_fine min v(ibn_n) from=$&from to=$&to
+echo "reading ibn_min_fine $&ibn_min_fine"
+let from = base + period - 0.3e-9
+let to = from + 0.2e-9
+meas tran ibnc_rest_fine avg v(ibnc_n) from=$&from to=$&to
+echo "reading ibnc_rest_fine $&ibnc_rest_fine"
+let from = base + period - 0.1e-9
+let to = from + 1.1e-9
+meas tran ibnc_max_fine max v(ibnc_n) from=$&from to=$&to
+echo "reading ibnc_max_fine $&ibnc_max_fine"
+meas tran ibnc_min_fine min v(ibnc_n) from=$&from to=$&to
+echo "reading ibnc_min_fine $&ibnc_min_fine"
 .endc
 
 .end

@@ -1,7 +1,7 @@
 .subckt ankjit ref meas hold fine vref iref vout vddd vdda vss
 
-XPFD ref meas hold fine up dn rst trk finel vddd vss pfd
-XPUMP up dn finel vx ibp ibpc ibn ibnc vddd vss pump
+XPFD ref meas hold fine up dn dnb rst trk finel vddd vss pfd
+XPUMP up dnb rst finel vx vref ibp ibpc ibn ibnc vddd vss pump
 XSAMPLER vx vh vref rst trk vddd vdda vss sampler
 XBIAS iref ibp ibpc ibn ibnc ibuf vdda vss bias
 XBUFFER vh vout vout ibuf vdda vss buffer
@@ -10,6 +10,7 @@ XBUFFER vh vout vout ibuf vdda vss buffer
 * These leave once the pfd, pump and sampler are drawn and extracted.
 CWUP up vss 6f
 CWDN dn vss 6f
+CWDNB dnb vss 6f
 CWRST rst vss 8f
 CWTRK trk vss 8f
 CWFINE finel vss 6f

@@ -22,6 +22,14 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps
 xp y a vddd vddd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ 15 fF settled within 70 ps
 .ends
 
+* Drives dnb, whose pump pulse starts on a falling edge and ends on a rising
+* one. The strengths are those of pfd_drive swapped between n and p, so dnb's
+* edges keep the timing of up's.
+.subckt pfd_drive_b a y vddd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ as strong as the p of pfd_drive
+xp y a vddd vddd sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.9232 as=2.9232 pd=20.74 ps=20.74 $ as strong as the n of pfd_drive
+.ends
+
 * Input stage of ref and meas. Four times the area of a plain stage halves the
 * threshold mismatch that turns into offset, and the larger pin capacitance
 * costs no supply power.
@@ -113,7 +121,7 @@ xpb top b vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 xpc y c top vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ stack of two, release after rst
 .ends
 
-.subckt pfd ref meas hold fine up dn rst trk finel vddd vss
+.subckt pfd ref meas hold fine up dn dnb rst trk finel vddd vss
 
 * INPUT BUFFERS
 * The ref and meas paths are the same cells with the same loads, because any
@@ -143,6 +151,8 @@ xmdnb mdn mdnb vddd vss pfd_inv
 xslavedn measck mdn qdn clearb qdnb vddd vss pfd_slave
 xqdn qdnb qdn vddd vss pfd_inv
 xdnout qdnb dn vddd vss pfd_drive
+* dnb feeds the pump's down path, one driver after the flip-flop like up and dn
+xdnbout qdn dnb vddd vss pfd_drive_b
 
 * The clear is taken from up and dn themselves, so a pulse ends only after
 * both outputs are high. Two gates with the inputs swapped give up and dn

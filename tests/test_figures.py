@@ -347,3 +347,102 @@ def test_pfd_missing_zero_skew_or_reading():
     text = "\n".join(line for line in pfd_log().splitlines() if "trk_rise" not in line)
     with pytest.raises(figures.FigureError):
         figures.figures_for("pfd", text)
+
+
+# PUMP
+
+def pump_readings(iu=700e-6, mismatch=0.0, zero_ps=0.0, supply_ps_per_v=0.0, down_late_ps=0.0,
+                  memory=0.0, swing=0.0, ripple=0.0, kick=0.0):
+    """Readings of an ideal pump with the given errors; charges in C, currents in A."""
+    readings = []
+    for name, legs, full_scale in (("wide", 1, 200e-12), ("fine", 4, 50e-12)):
+        up = iu * legs
+        down = up * (1 - mismatch)
+        for inst, rail in (("n", 1.8), ("l", 1.7), ("h", 1.9)):
+            zero = (zero_ps + supply_ps_per_v * (rail - 1.8)) * 1e-12 * up
+            readings.append((f"q_zero_{name}_{inst}", zero))
+            for width in (150, 350):
+                readings.append((f"q_up{width}_{name}_{inst}", up * width * 1e-12))
+                late = down_late_ps if inst == "h" else 0.0
+                readings.append((f"q_dn{width}_{name}_{inst}", -down * (width + late) * 1e-12))
+            readings.append((f"i_up_mid_{name}_{inst}", up))
+            readings.append((f"i_dn_mid_{name}_{inst}", -down))
+        readings.append((f"q_after_plus_{name}_n", memory * up * full_scale))
+        readings.append((f"q_after_minus_{name}_n", 0.0))
+        readings.append((f"i_up_low_{name}_n", up * (1 + swing)))
+        readings.append((f"i_up_high_{name}_n", up))
+        readings.append((f"i_dn_low_{name}_n", -down))
+        readings.append((f"i_dn_high_{name}_n", -down))
+        for tone in ("fast", "slow"):
+            readings.append((f"ripple_{tone}_max_{name}", up * (1 + ripple / 2)))
+            readings.append((f"ripple_{tone}_min_{name}", up * (1 - ripple / 2)))
+            readings.append((f"ripple_{tone}_avg_{name}", up))
+        for line in ("ibp", "ibpc", "ibn", "ibnc"):
+            readings.append((f"{line}_rest_{name}", 0.9))
+            readings.append((f"{line}_max_{name}", 0.9 + (kick if line == "ibpc" else 0.0)))
+            readings.append((f"{line}_min_{name}", 0.9))
+    return readings
+
+
+def test_pump_ideal():
+    result = figures.figures_for("pump", log_of([], pump_readings()))
+    for name in ("zero_charge_ps", "supply_charge_ps_per_v", "ontime_diff_ps", "updn_mismatch_pct",
+                 "swing_change_pct", "up_ripple_pct", "memory_pct", "kick_mv"):
+        assert result[name] == pytest.approx(0.0, abs=1e-9)
+    assert result["ontime_up150_wide_n_ps"] == pytest.approx(150.0)
+    assert result["ontime_dn350_fine_l_ps"] == pytest.approx(350.0)
+
+
+def test_pump_known_errors():
+    readings = pump_readings(mismatch=0.02, zero_ps=-1.5, supply_ps_per_v=10.0, down_late_ps=3.0,
+                             memory=0.004, swing=0.012, ripple=0.005, kick=2.5e-3)
+    result = figures.figures_for("pump", log_of([], readings))
+    assert result["zero_charge_ps"] == pytest.approx(1.5)
+    assert result["zero_charge_wide_ps"] == pytest.approx(-1.5)
+    assert result["supply_charge_ps_per_v"] == pytest.approx(10.0)
+    assert result["ontime_diff_ps"] == pytest.approx(3.0)
+    assert result["updn_mismatch_pct"] == pytest.approx(200 * 0.02 / 1.98)
+    assert result["swing_change_pct"] == pytest.approx(1.2)
+    assert result["up_ripple_pct"] == pytest.approx(0.5)
+    assert result["memory_pct"] == pytest.approx(0.4)
+    assert result["kick_mv"] == pytest.approx(2.5)
+
+
+def test_pump_sign_of_supply_slope_and_memory():
+    result = figures.figures_for("pump", log_of([], pump_readings(supply_ps_per_v=-10.0, memory=-0.004)))
+    assert result["supply_charge_wide_ps_per_v"] == pytest.approx(-10.0)
+    assert result["supply_charge_ps_per_v"] == pytest.approx(10.0)
+    assert result["memory_pct"] == pytest.approx(0.4)
+
+
+def test_pump_worst_range_in_both_orders():
+    readings = dict(pump_readings())
+    readings["i_dn_mid_wide_n"] = -0.99 * readings["i_up_mid_wide_n"]
+    readings["i_dn_mid_fine_n"] = -0.98 * readings["i_up_mid_fine_n"]
+    first = figures.figures_for("pump", log_of([], readings.items()))["updn_mismatch_pct"]
+    readings["i_dn_mid_wide_n"] = -0.98 * readings["i_up_mid_wide_n"]
+    readings["i_dn_mid_fine_n"] = -0.99 * readings["i_up_mid_fine_n"]
+    second = figures.figures_for("pump", log_of([], readings.items()))["updn_mismatch_pct"]
+    assert first == pytest.approx(second) == pytest.approx(200 * 0.02 / 1.98)
+
+
+def test_pump_kick_is_judged_with_four_legs():
+    readings = dict(pump_readings())
+    readings["ibn_min_wide"] = 0.9 - 3e-3
+    readings["ibp_min_fine"] = 0.9 - 1e-3
+    result = figures.figures_for("pump", log_of([], readings.items()))
+    assert result["kick_wide_mv"] == pytest.approx(3.0)
+    assert result["kick_mv"] == pytest.approx(1.0)
+
+
+def test_pump_refuses_bad_logs():
+    readings = pump_readings()
+    with pytest.raises(figures.FigureError):
+        figures.figures_for("pump", log_of([], [r for r in readings if r[0] != "q_zero_fine_h"]))
+    swapped = [(name, -value) if name.startswith("i_up_mid") else (name, value) for name, value in readings]
+    with pytest.raises(figures.FigureError):
+        figures.figures_for("pump", log_of([], swapped))
+    with pytest.raises(figures.FigureError):
+        figures.figures_for("pump", log_of([], readings) + "\nreading i_up_low_wide_n nan")
+    with pytest.raises(figures.FigureError):
+        figures.figures_for("pump", log_of([], readings) + "\nreading kick")
