@@ -1,10 +1,10 @@
 pump block testbench
 
 * The bias lines carry picofarads of bypass fed by 20 uA, so the first cycle comes 0.4 us after
-* the supplies ramp. Each range then has a block of 200 ns: cycles 0 to 9 of 4 ns, the DC
-* currents from 40 ns and the supply tones from 64 ns.
+* the supplies ramp. Each range then has a block of 220 ns: cycles 0 to 9 of 4 ns, the DC
+* currents from 40 ns and the supply tones from 76 ns.
 .param settle = 400e-9
-.param block = 200e-9
+.param block = 220e-9
 .param edge = 50e-12
 .param pulse = 150e-12
 .param step = 0.216
@@ -26,8 +26,8 @@ vsigup sigup 0 pwl(0 0
 + {t0(0, 5) - edge/2} 0 {t0(0, 5) + edge/2} 1 {t0(0, 5) + pulse - edge/2} 1 {t0(0, 5) + pulse + edge/2} 0
 + {t0(0, 6) - edge/2} 0 {t0(0, 6) + edge/2} 1 {t0(0, 6) + pulse - edge/2} 1 {t0(0, 6) + pulse + edge/2} 0
 + {t0(0, 8) - edge/2} 0 {t0(0, 8) + edge/2} 1 {t0(0, 8) + 350e-12 - edge/2} 1 {t0(0, 8) + 350e-12 + edge/2} 0
-+ {dc(0) - edge/2} 0 {dc(0) + edge/2} 1 {dc(0) + 9e-9 - edge/2} 1 {dc(0) + 9e-9 + edge/2} 0
-+ {dc(0) + 24e-9 - edge/2} 0 {dc(0) + 24e-9 + edge/2} 1 {dc(0) + 24e-9 + 132e-9 - edge/2} 1 {dc(0) + 24e-9 + 132e-9 + edge/2} 0
++ {dc(0) - edge/2} 0 {dc(0) + edge/2} 1 {dc(0) + 15e-9 - edge/2} 1 {dc(0) + 15e-9 + edge/2} 0
++ {dc(0) + 36e-9 - edge/2} 0 {dc(0) + 36e-9 + edge/2} 1 {dc(0) + 36e-9 + 132e-9 - edge/2} 1 {dc(0) + 36e-9 + 132e-9 + edge/2} 0
 + {t0(1, 0) - edge/2} 0 {t0(1, 0) + edge/2} 1 {t0(1, 0) + pulse - edge/2} 1 {t0(1, 0) + pulse + edge/2} 0
 + {t0(1, 1) - edge/2} 0 {t0(1, 1) + edge/2} 1 {t0(1, 1) + pulse - edge/2} 1 {t0(1, 1) + pulse + edge/2} 0
 + {t0(1, 2) - edge/2} 0 {t0(1, 2) + edge/2} 1 {t0(1, 2) + pulse - edge/2} 1 {t0(1, 2) + pulse + edge/2} 0
@@ -36,8 +36,8 @@ vsigup sigup 0 pwl(0 0
 + {t0(1, 5) - edge/2} 0 {t0(1, 5) + edge/2} 1 {t0(1, 5) + pulse - edge/2} 1 {t0(1, 5) + pulse + edge/2} 0
 + {t0(1, 6) - edge/2} 0 {t0(1, 6) + edge/2} 1 {t0(1, 6) + pulse - edge/2} 1 {t0(1, 6) + pulse + edge/2} 0
 + {t0(1, 8) - edge/2} 0 {t0(1, 8) + edge/2} 1 {t0(1, 8) + 350e-12 - edge/2} 1 {t0(1, 8) + 350e-12 + edge/2} 0
-+ {dc(1) - edge/2} 0 {dc(1) + edge/2} 1 {dc(1) + 9e-9 - edge/2} 1 {dc(1) + 9e-9 + edge/2} 0
-+ {dc(1) + 24e-9 - edge/2} 0 {dc(1) + 24e-9 + edge/2} 1 {dc(1) + 24e-9 + 132e-9 - edge/2} 1 {dc(1) + 24e-9 + 132e-9 + edge/2} 0
++ {dc(1) - edge/2} 0 {dc(1) + edge/2} 1 {dc(1) + 15e-9 - edge/2} 1 {dc(1) + 15e-9 + edge/2} 0
++ {dc(1) + 36e-9 - edge/2} 0 {dc(1) + 36e-9 + edge/2} 1 {dc(1) + 36e-9 + 132e-9 - edge/2} 1 {dc(1) + 36e-9 + 132e-9 + edge/2} 0
 + )
 vsigdn sigdn 0 pwl(0 0
 + {t0(0, 0) - edge/2} 0 {t0(0, 0) + edge/2} 1 {t0(0, 0) + pulse - edge/2} 1 {t0(0, 0) + pulse + edge/2} 0
@@ -48,7 +48,7 @@ vsigdn sigdn 0 pwl(0 0
 + {t0(0, 5) - edge/2} 0 {t0(0, 5) + edge/2} 1 {t0(0, 5) + pulse - edge/2} 1 {t0(0, 5) + pulse + edge/2} 0
 + {t0(0, 7) - edge/2} 0 {t0(0, 7) + edge/2} 1 {t0(0, 7) + pulse - edge/2} 1 {t0(0, 7) + pulse + edge/2} 0
 + {t0(0, 9) - edge/2} 0 {t0(0, 9) + edge/2} 1 {t0(0, 9) + 350e-12 - edge/2} 1 {t0(0, 9) + 350e-12 + edge/2} 0
-+ {dc(0) + 11e-9 - edge/2} 0 {dc(0) + 11e-9 + edge/2} 1 {dc(0) + 11e-9 + 9e-9 - edge/2} 1 {dc(0) + 11e-9 + 9e-9 + edge/2} 0
++ {dc(0) + 17e-9 - edge/2} 0 {dc(0) + 17e-9 + edge/2} 1 {dc(0) + 17e-9 + 15e-9 - edge/2} 1 {dc(0) + 17e-9 + 15e-9 + edge/2} 0
 + {t0(1, 0) - edge/2} 0 {t0(1, 0) + edge/2} 1 {t0(1, 0) + pulse - edge/2} 1 {t0(1, 0) + pulse + edge/2} 0
 + {t0(1, 1) - edge/2} 0 {t0(1, 1) + edge/2} 1 {t0(1, 1) + pulse - edge/2} 1 {t0(1, 1) + pulse + edge/2} 0
 + {t0(1, 2) - 50e-12 - edge/2} 0 {t0(1, 2) - 50e-12 + edge/2} 1 {t0(1, 2) - 50e-12 + pulse + 50e-12 - edge/2} 1 {t0(1, 2) - 50e-12 + pulse + 50e-12 + edge/2} 0
@@ -57,7 +57,7 @@ vsigdn sigdn 0 pwl(0 0
 + {t0(1, 5) - edge/2} 0 {t0(1, 5) + edge/2} 1 {t0(1, 5) + pulse - edge/2} 1 {t0(1, 5) + pulse + edge/2} 0
 + {t0(1, 7) - edge/2} 0 {t0(1, 7) + edge/2} 1 {t0(1, 7) + pulse - edge/2} 1 {t0(1, 7) + pulse + edge/2} 0
 + {t0(1, 9) - edge/2} 0 {t0(1, 9) + edge/2} 1 {t0(1, 9) + 350e-12 - edge/2} 1 {t0(1, 9) + 350e-12 + edge/2} 0
-+ {dc(1) + 11e-9 - edge/2} 0 {dc(1) + 11e-9 + edge/2} 1 {dc(1) + 11e-9 + 9e-9 - edge/2} 1 {dc(1) + 11e-9 + 9e-9 + edge/2} 0
++ {dc(1) + 17e-9 - edge/2} 0 {dc(1) + 17e-9 + edge/2} 1 {dc(1) + 17e-9 + 15e-9 - edge/2} 1 {dc(1) + 17e-9 + 15e-9 + edge/2} 0
 + )
 vsigrst sigrst 0 pwl(0 0
 + {t0(0, -1) + 2.1e-9 - edge/2} 0 {t0(0, -1) + 2.1e-9 + edge/2} 1 {t0(0, -1) + 2.1e-9 + 0.9e-9 - edge/2} 1 {t0(0, -1) + 2.1e-9 + 0.9e-9 + edge/2} 0
@@ -91,14 +91,14 @@ vsigfine sigfine 0 pwl(0 0
 vvxwave vxwave_rel 0 pwl(0 0
 + {t0(0, 2)} 0 {t0(0, 2) + 0.45e-9} {-step} {t0(0, 2) + 2.1e-9} {-step} {t0(0, 2) + 2.1e-9 + 0.2e-9} 0
 + {t0(0, 4)} 0 {t0(0, 4) + 0.45e-9} {+step} {t0(0, 4) + 2.1e-9} {+step} {t0(0, 4) + 2.1e-9 + 0.2e-9} 0
-+ {dc(0) + 0 + 3e-9} 0 {dc(0) + 0 + 3e-9 + 20e-12} -0.26 {dc(0) + 0 + 6e-9} -0.26 {dc(0) + 0 + 6e-9 + 20e-12} 0.26
-+ {dc(0) + 0 + 9e-9} 0.26 {dc(0) + 0 + 9e-9 + 20e-12} 0 {dc(0) + 11e-9 + 3e-9} 0 {dc(0) + 11e-9 + 3e-9 + 20e-12} -0.26
-+ {dc(0) + 11e-9 + 6e-9} -0.26 {dc(0) + 11e-9 + 6e-9 + 20e-12} 0.26 {dc(0) + 11e-9 + 9e-9} 0.26 {dc(0) + 11e-9 + 9e-9 + 20e-12} 0
++ {dc(0) + 0 + 5e-9} 0 {dc(0) + 0 + 5e-9 + 20e-12} -0.26 {dc(0) + 0 + 10e-9} -0.26 {dc(0) + 0 + 10e-9 + 20e-12} 0.26
++ {dc(0) + 0 + 15e-9} 0.26 {dc(0) + 0 + 15e-9 + 20e-12} 0 {dc(0) + 17e-9 + 5e-9} 0 {dc(0) + 17e-9 + 5e-9 + 20e-12} -0.26
++ {dc(0) + 17e-9 + 10e-9} -0.26 {dc(0) + 17e-9 + 10e-9 + 20e-12} 0.26 {dc(0) + 17e-9 + 15e-9} 0.26 {dc(0) + 17e-9 + 15e-9 + 20e-12} 0
 + {t0(1, 2)} 0 {t0(1, 2) + 0.45e-9} {-step} {t0(1, 2) + 2.1e-9} {-step} {t0(1, 2) + 2.1e-9 + 0.2e-9} 0
 + {t0(1, 4)} 0 {t0(1, 4) + 0.45e-9} {+step} {t0(1, 4) + 2.1e-9} {+step} {t0(1, 4) + 2.1e-9 + 0.2e-9} 0
-+ {dc(1) + 0 + 3e-9} 0 {dc(1) + 0 + 3e-9 + 20e-12} -0.26 {dc(1) + 0 + 6e-9} -0.26 {dc(1) + 0 + 6e-9 + 20e-12} 0.26
-+ {dc(1) + 0 + 9e-9} 0.26 {dc(1) + 0 + 9e-9 + 20e-12} 0 {dc(1) + 11e-9 + 3e-9} 0 {dc(1) + 11e-9 + 3e-9 + 20e-12} -0.26
-+ {dc(1) + 11e-9 + 6e-9} -0.26 {dc(1) + 11e-9 + 6e-9 + 20e-12} 0.26 {dc(1) + 11e-9 + 9e-9} 0.26 {dc(1) + 11e-9 + 9e-9 + 20e-12} 0
++ {dc(1) + 0 + 5e-9} 0 {dc(1) + 0 + 5e-9 + 20e-12} -0.26 {dc(1) + 0 + 10e-9} -0.26 {dc(1) + 0 + 10e-9 + 20e-12} 0.26
++ {dc(1) + 0 + 15e-9} 0.26 {dc(1) + 0 + 15e-9 + 20e-12} 0 {dc(1) + 17e-9 + 5e-9} 0 {dc(1) + 17e-9 + 5e-9 + 20e-12} -0.26
++ {dc(1) + 17e-9 + 10e-9} -0.26 {dc(1) + 17e-9 + 10e-9 + 20e-12} 0.26 {dc(1) + 17e-9 + 15e-9} 0.26 {dc(1) + 17e-9 + 15e-9 + 20e-12} 0
 + )
 bvxwave vxwave 0 v = 0.85 + v(vxwave_rel)
 
@@ -106,14 +106,14 @@ bvxwave vxwave 0 v = 0.85 + v(vxwave_rel)
 * Pump n runs at the corner's rail and carries the tones; l and h run at 1.7 and 1.9 V. Each tone
 * comes from two sources, the second starting a whole number of periods later with the opposite
 * sign, so that the tone stops cleanly.
-vtone0a vddd_n0a vddd_ramp sin(0 25e-3 120e6 {dc(0) + 26e-9} 0 0)
-vtone0b vddd_n0b vddd_n0a sin(0 -25e-3 120e6 {dc(0) + 26e-9 + 3/120e6} 0 0)
-vtone0c vddd_n0c vddd_n0b sin(0 25e-3 10e6 {dc(0) + 54e-9} 0 0)
-vtone0d vddd_n0d vddd_n0c sin(0 -25e-3 10e6 {dc(0) + 54e-9 + 1/10e6} 0 0)
-vtone1a vddd_n1a vddd_n0d sin(0 25e-3 120e6 {dc(1) + 26e-9} 0 0)
-vtone1b vddd_n1b vddd_n1a sin(0 -25e-3 120e6 {dc(1) + 26e-9 + 3/120e6} 0 0)
-vtone1c vddd_n1c vddd_n1b sin(0 25e-3 10e6 {dc(1) + 54e-9} 0 0)
-vtone1d vddd_n vddd_n1c sin(0 -25e-3 10e6 {dc(1) + 54e-9 + 1/10e6} 0 0)
+vtone0a vddd_n0a vddd_ramp sin(0 25e-3 120e6 {dc(0) + 38e-9} 0 0)
+vtone0b vddd_n0b vddd_n0a sin(0 -25e-3 120e6 {dc(0) + 38e-9 + 3/120e6} 0 0)
+vtone0c vddd_n0c vddd_n0b sin(0 25e-3 10e6 {dc(0) + 66e-9} 0 0)
+vtone0d vddd_n0d vddd_n0c sin(0 -25e-3 10e6 {dc(0) + 66e-9 + 1/10e6} 0 0)
+vtone1a vddd_n1a vddd_n0d sin(0 25e-3 120e6 {dc(1) + 38e-9} 0 0)
+vtone1b vddd_n1b vddd_n1a sin(0 -25e-3 120e6 {dc(1) + 38e-9 + 3/120e6} 0 0)
+vtone1c vddd_n1c vddd_n1b sin(0 25e-3 10e6 {dc(1) + 66e-9} 0 0)
+vtone1d vddd_n vddd_n1c sin(0 -25e-3 10e6 {dc(1) + 66e-9 + 1/10e6} 0 0)
 vdddn vddd_ramp 0 pwl(0 0 5e-9 {vdd})
 vdddl vddd_l 0 pwl(0 0 5e-9 1.7)
 vdddh vddd_h 0 pwl(0 0 5e-9 1.9)
@@ -194,7 +194,7 @@ cibnch ibnc_h vss 5f
 * Gear integration keeps the current of the ideal vx sources free of trapezoidal ringing, and
 * minbreak stops ngspice from stalling where source breakpoints lie close together.
 .option method=gear minbreak=1e-15
-.tran 20e-12 {t0(1, 10) + 160e-9} 0 50e-12
+.tran 20e-12 {t0(1, 10) + 172e-9} 0 50e-12
 .save i(vvxn) i(vvxl) i(vvxh) v(ibp_n) v(ibpc_n) v(ibn_n) v(ibnc_n)
 
 .control
@@ -275,50 +275,51 @@ let to = from + 1.2e-9
 meas tran q_dn350_wide_h integ i(vvxh) from=$&from to=$&to
 echo "reading q_dn350_wide_h $&q_dn350_wide_h"
 
-* DC currents over the last ns of each 3 ns level
-let to = base + 40e-9 + 3e-9
+* DC currents over the last ns of each 5 ns level, once the bias lines have recovered from the
+* turn-on kick
+let to = base + 40e-9 + 5e-9
 let from = to - 1e-9
 meas tran i_up_mid_wide_n avg i(vvxn) from=$&from to=$&to
 echo "reading i_up_mid_wide_n $&i_up_mid_wide_n"
-let to = base + 40e-9 + 6e-9
+let to = base + 40e-9 + 10e-9
 let from = to - 1e-9
 meas tran i_up_low_wide_n avg i(vvxn) from=$&from to=$&to
 echo "reading i_up_low_wide_n $&i_up_low_wide_n"
-let to = base + 40e-9 + 9e-9
+let to = base + 40e-9 + 15e-9
 let from = to - 1e-9
 meas tran i_up_high_wide_n avg i(vvxn) from=$&from to=$&to
 echo "reading i_up_high_wide_n $&i_up_high_wide_n"
-let to = base + 40e-9 + 14e-9
+let to = base + 40e-9 + 22e-9
 let from = to - 1e-9
 meas tran i_dn_mid_wide_n avg i(vvxn) from=$&from to=$&to
 echo "reading i_dn_mid_wide_n $&i_dn_mid_wide_n"
-let to = base + 40e-9 + 17e-9
+let to = base + 40e-9 + 27e-9
 let from = to - 1e-9
 meas tran i_dn_low_wide_n avg i(vvxn) from=$&from to=$&to
 echo "reading i_dn_low_wide_n $&i_dn_low_wide_n"
-let to = base + 40e-9 + 20e-9
+let to = base + 40e-9 + 32e-9
 let from = to - 1e-9
 meas tran i_dn_high_wide_n avg i(vvxn) from=$&from to=$&to
 echo "reading i_dn_high_wide_n $&i_dn_high_wide_n"
-let to = base + 40e-9 + 3e-9
+let to = base + 40e-9 + 5e-9
 let from = to - 1e-9
 meas tran i_up_mid_wide_l avg i(vvxl) from=$&from to=$&to
 echo "reading i_up_mid_wide_l $&i_up_mid_wide_l"
-let to = base + 40e-9 + 14e-9
+let to = base + 40e-9 + 22e-9
 let from = to - 1e-9
 meas tran i_dn_mid_wide_l avg i(vvxl) from=$&from to=$&to
 echo "reading i_dn_mid_wide_l $&i_dn_mid_wide_l"
-let to = base + 40e-9 + 3e-9
+let to = base + 40e-9 + 5e-9
 let from = to - 1e-9
 meas tran i_up_mid_wide_h avg i(vvxh) from=$&from to=$&to
 echo "reading i_up_mid_wide_h $&i_up_mid_wide_h"
-let to = base + 40e-9 + 14e-9
+let to = base + 40e-9 + 22e-9
 let from = to - 1e-9
 meas tran i_dn_mid_wide_h avg i(vvxh) from=$&from to=$&to
 echo "reading i_dn_mid_wide_h $&i_dn_mid_wide_h"
 
 * supply tones: the last two periods at 120 MHz, the one period at 10 MHz
-let from = base + 66e-9 + 1/120e6
+let from = base + 78e-9 + 1/120e6
 let to = from + 2/120e6
 meas tran ripple_fast_max_wide max i(vvxn) from=$&from to=$&to
 echo "reading ripple_fast_max_wide $&ripple_fast_max_wide"
@@ -326,7 +327,7 @@ meas tran ripple_fast_min_wide min i(vvxn) from=$&from to=$&to
 echo "reading ripple_fast_min_wide $&ripple_fast_min_wide"
 meas tran ripple_fast_avg_wide avg i(vvxn) from=$&from to=$&to
 echo "reading ripple_fast_avg_wide $&ripple_fast_avg_wide"
-let from = base + 94e-9
+let from = base + 106e-9
 let to = from + 1/10e6
 meas tran ripple_slow_max_wide max i(vvxn) from=$&from to=$&to
 echo "reading ripple_slow_max_wide $&ripple_slow_max_wide"
@@ -450,50 +451,51 @@ let to = from + 1.2e-9
 meas tran q_dn350_fine_h integ i(vvxh) from=$&from to=$&to
 echo "reading q_dn350_fine_h $&q_dn350_fine_h"
 
-* DC currents over the last ns of each 3 ns level
-let to = base + 40e-9 + 3e-9
+* DC currents over the last ns of each 5 ns level, once the bias lines have recovered from the
+* turn-on kick
+let to = base + 40e-9 + 5e-9
 let from = to - 1e-9
 meas tran i_up_mid_fine_n avg i(vvxn) from=$&from to=$&to
 echo "reading i_up_mid_fine_n $&i_up_mid_fine_n"
-let to = base + 40e-9 + 6e-9
+let to = base + 40e-9 + 10e-9
 let from = to - 1e-9
 meas tran i_up_low_fine_n avg i(vvxn) from=$&from to=$&to
 echo "reading i_up_low_fine_n $&i_up_low_fine_n"
-let to = base + 40e-9 + 9e-9
+let to = base + 40e-9 + 15e-9
 let from = to - 1e-9
 meas tran i_up_high_fine_n avg i(vvxn) from=$&from to=$&to
 echo "reading i_up_high_fine_n $&i_up_high_fine_n"
-let to = base + 40e-9 + 14e-9
+let to = base + 40e-9 + 22e-9
 let from = to - 1e-9
 meas tran i_dn_mid_fine_n avg i(vvxn) from=$&from to=$&to
 echo "reading i_dn_mid_fine_n $&i_dn_mid_fine_n"
-let to = base + 40e-9 + 17e-9
+let to = base + 40e-9 + 27e-9
 let from = to - 1e-9
 meas tran i_dn_low_fine_n avg i(vvxn) from=$&from to=$&to
 echo "reading i_dn_low_fine_n $&i_dn_low_fine_n"
-let to = base + 40e-9 + 20e-9
+let to = base + 40e-9 + 32e-9
 let from = to - 1e-9
 meas tran i_dn_high_fine_n avg i(vvxn) from=$&from to=$&to
 echo "reading i_dn_high_fine_n $&i_dn_high_fine_n"
-let to = base + 40e-9 + 3e-9
+let to = base + 40e-9 + 5e-9
 let from = to - 1e-9
 meas tran i_up_mid_fine_l avg i(vvxl) from=$&from to=$&to
 echo "reading i_up_mid_fine_l $&i_up_mid_fine_l"
-let to = base + 40e-9 + 14e-9
+let to = base + 40e-9 + 22e-9
 let from = to - 1e-9
 meas tran i_dn_mid_fine_l avg i(vvxl) from=$&from to=$&to
 echo "reading i_dn_mid_fine_l $&i_dn_mid_fine_l"
-let to = base + 40e-9 + 3e-9
+let to = base + 40e-9 + 5e-9
 let from = to - 1e-9
 meas tran i_up_mid_fine_h avg i(vvxh) from=$&from to=$&to
 echo "reading i_up_mid_fine_h $&i_up_mid_fine_h"
-let to = base + 40e-9 + 14e-9
+let to = base + 40e-9 + 22e-9
 let from = to - 1e-9
 meas tran i_dn_mid_fine_h avg i(vvxh) from=$&from to=$&to
 echo "reading i_dn_mid_fine_h $&i_dn_mid_fine_h"
 
 * supply tones: the last two periods at 120 MHz, the one period at 10 MHz
-let from = base + 66e-9 + 1/120e6
+let from = base + 78e-9 + 1/120e6
 let to = from + 2/120e6
 meas tran ripple_fast_max_fine max i(vvxn) from=$&from to=$&to
 echo "reading ripple_fast_max_fine $&ripple_fast_max_fine"
@@ -501,7 +503,7 @@ meas tran ripple_fast_min_fine min i(vvxn) from=$&from to=$&to
 echo "reading ripple_fast_min_fine $&ripple_fast_min_fine"
 meas tran ripple_fast_avg_fine avg i(vvxn) from=$&from to=$&to
 echo "reading ripple_fast_avg_fine $&ripple_fast_avg_fine"
-let from = base + 94e-9
+let from = base + 106e-9
 let to = from + 1/10e6
 meas tran ripple_slow_max_fine max i(vvxn) from=$&from to=$&to
 echo "reading ripple_slow_max_fine $&ripple_slow_max_fine"

@@ -9,13 +9,13 @@
 .param dn1p = 3.2
 .param dn1n = 1.75
 .param dn2p = 5
-.param dn2n = 2.95
+.param dn2n = 2.75
 
 * CURRENT PATH
 XPSRC ptop ibp vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.29 as=0.29 pd=2.29 ps=2.29 m={ratio} mult={ratio} $ copies of the diode finger, whose threshold depends on its own width
 XPSWI pmid pgate ptop vddd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.29 as=0.29 pd=2.29 ps=2.29 m=22 mult=22 $ 60 mV at I_u, L=0.18 keeps the off leakage low at 100 C
-XPCAS vx ibpc pmid vddd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.435 as=0.435 pd=3.29 ps=3.29 m=22 mult=22 $ LVT and wide, so it stays saturated at vx = 1.11 V at the slow corner
-XNCAS vx ibnc nmid vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.25 ad=0.203 as=0.203 pd=1.69 ps=1.69 m=22 mult=22 $ LVT and wide, so it stays saturated at vx = 0.59 V
+XPCAS vx ibpc pmid vddd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.2175 pd=1.79 ps=1.79 m=22 mult=22 $ LVT keeps its gate above 0.3 V at the slow corner
+XNCAS vx ibnc nmid vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.25 ad=0.1015 as=0.1015 pd=0.99 ps=0.99 m=22 mult=22 $ LVT, 15 um keeps vx and nmid light
 XNSWI nmid ngate nbot vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.0725 as=0.0725 pd=0.79 ps=0.79 m=22 mult=22 $ 50 mV at I_u
 XNSRC nbot ibn vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.18125 as=0.18125 pd=1.54 ps=1.54 m={ratio} mult={ratio} $ copies of the diode finger
 
@@ -66,16 +66,16 @@ XCNP nmid clampn vref vddd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.5
 * PMOS BIAS DIODES
 XPDSRC prep_top ibp vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ source finger, 20 uA at 0.2 V overdrive
 XPDSWI prep_mid vss prep_top vddd sky130_fd_pr__pfet_01v8 w=1.22 l=0.18 ad=0.354 as=0.354 pd=3.02 ps=3.02 $ switch finger at the current density of the legs, held on
-XPDCAS ibp ibpc prep_mid vddd sky130_fd_pr__pfet_01v8_lvt w=1.84 l=0.35 ad=0.534 as=0.534 pd=4.26 ps=4.26 $ cascode finger at the current density of the legs
-XPDCASB ibpc ibpc vddd vddd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ leaves about 0.4 V across source and switch
+XPDCAS ibp ibpc prep_mid vddd sky130_fd_pr__pfet_01v8_lvt w=0.92 l=0.35 ad=0.267 as=0.267 pd=2.42 ps=2.42 $ cascode finger at the current density of the legs
+XPDCASB ibpc ibpc vddd vddd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ leaves 0.35 V across source and switch
 XPCBIAS vddd ibp vddd vddd sky130_fd_pr__pfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4 pF to vddd
 XPCCAS vddd ibpc vddd vddd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3 pF to vddd
 
 * NMOS BIAS DIODES
 XNDSRC nrep_bot ibn vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ source finger, 20 uA at 0.25 V overdrive
 XNDSWI nrep_mid vddd nrep_bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the resistance of a leg finger at 20 uA, held on
-XNDCAS ibn ibnc nrep_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.86 l=0.25 ad=0.249 as=0.249 pd=2.44 ps=2.44 $ cascode finger at the current density of the legs
-XNDCASB ibnc ibnc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ leaves about 0.4 V across source and switch
+XNDCAS ibn ibnc nrep_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.43 l=0.25 ad=0.125 as=0.125 pd=1.44 ps=1.44 $ cascode finger at the current density of the legs
+XNDCASB ibnc ibnc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ leaves 0.3 V across source and switch
 XNCBIAS vss ibn vss vss sky130_fd_pr__nfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4 pF to vss
 XNCCAS vss ibnc vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.6 pF to vss
 
