@@ -151,8 +151,12 @@ xmdnb mdn mdnb vddd vss pfd_inv
 xslavedn measck mdn qdn clearb qdnb vddd vss pfd_slave
 xqdn qdnb qdn vddd vss pfd_inv
 xdnout qdnb dn vddd vss pfd_drive
-* dnb feeds the pump's down path, one driver after the flip-flop like up and dn
-xdnbout qdn dnb vddd vss pfd_drive_b
+* dnb feeds the pump's down path. qdn comes from a minimum inverter inside the
+* flip-flop's loop and gave dnb a slow start, so dnb takes its own inverter
+* from qdnb. Both edges of the down pulse are one stage later, which leaves its
+* width alone.
+xdnbbuf qdnb dnbi vddd vss pfd_inv4
+xdnbout dnbi dnb vddd vss pfd_drive_b
 
 * The clear is taken from up and dn themselves, so a pulse ends only after
 * both outputs are high. Two gates with the inputs swapped give up and dn

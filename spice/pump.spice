@@ -1,7 +1,6 @@
 * One leg of I_u. The up path (NAND, two inverters) and the down path (NOR on dnb, two inverters)
 * have the same number of full-swing stages, each sized for its own load.
-.subckt pump_leg up dnb en enb clampn clampp vx vref ibp ibpc ibn ibnc vddd vss
-.param ratio = 36
+.subckt pump_leg up dnb en enb clampn clampp vx vref ibp ibpc ibn ibnc vddd vss ratio=27
 .param wkickp = {5.5*ratio/21.6}
 .param wkickn = {3*ratio/21.6}
 .param norp = 4.5
@@ -59,22 +58,23 @@ XCNP nmid clampn vref vddd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.5
 
 .subckt pump up dnb rst finel vx vref ibp ibpc ibn ibnc vddd vss
 
-* I_u is ratio times the 20 uA of a diode. Change ratio in pump_leg alone to re-centre I_u; it sets
-* the width of the source fingers in every leg and of the kick dummies. A leg device is written as
-* m=22 with mult=22 so that each finger keeps the geometry of its diode finger.
+* I_u is ratio times the 20 uA of a diode. Change ratio alone to re-centre I_u. It sets the number
+* of source fingers in every leg, the kick dummies, and the switch and cascode fingers of the diodes,
+* which run at the current density of the legs' 22 fingers.
+.param ratio = 27
 
 * PMOS BIAS DIODES
 XPDSRC prep_top ibp vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ source finger, 20 uA at 0.2 V overdrive
-XPDSWI prep_mid vss prep_top vddd sky130_fd_pr__pfet_01v8 w=1.22 l=0.18 ad=0.354 as=0.354 pd=3.02 ps=3.02 $ switch finger at the current density of the legs, held on
-XPDCAS ibp ibpc prep_mid vddd sky130_fd_pr__pfet_01v8_lvt w=0.92 l=0.35 ad=0.267 as=0.267 pd=2.42 ps=2.42 $ cascode finger at the current density of the legs
+XPDSWI prep_mid vss prep_top vddd sky130_fd_pr__pfet_01v8 w={2*22/ratio} l=0.18 ad={0.58*22/ratio} as={0.58*22/ratio} pd={4*22/ratio+0.58} ps={4*22/ratio+0.58} $ switch finger, held on
+XPDCAS ibp ibpc prep_mid vddd sky130_fd_pr__pfet_01v8_lvt w={1.5*22/ratio} l=0.35 ad={0.435*22/ratio} as={0.435*22/ratio} pd={3*22/ratio+0.58} ps={3*22/ratio+0.58} $ cascode finger
 XPDCASB ibpc ibpc vddd vddd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ leaves 0.35 V across source and switch
 XPCBIAS vddd ibp vddd vddd sky130_fd_pr__pfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4 pF to vddd
 XPCCAS vddd ibpc vddd vddd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3 pF to vddd
 
 * NMOS BIAS DIODES
 XNDSRC nrep_bot ibn vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ source finger, 20 uA at 0.25 V overdrive
-XNDSWI nrep_mid vddd nrep_bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the resistance of a leg finger at 20 uA, held on
-XNDCAS ibn ibnc nrep_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.43 l=0.25 ad=0.125 as=0.125 pd=1.44 ps=1.44 $ cascode finger at the current density of the legs
+XNDSWI nrep_mid vddd nrep_bot vss sky130_fd_pr__nfet_01v8 w=0.42 l={0.15*0.42*ratio/(0.5*22)} ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the resistance of a leg finger at 20 uA, held on
+XNDCAS ibn ibnc nrep_mid vss sky130_fd_pr__nfet_01v8_lvt w={0.7*22/ratio} l=0.25 ad={0.203*22/ratio} as={0.203*22/ratio} pd={1.4*22/ratio+0.58} ps={1.4*22/ratio+0.58} $ cascode finger
 XNDCASB ibnc ibnc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ leaves 0.3 V across source and switch
 XNCBIAS vss ibn vss vss sky130_fd_pr__nfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4 pF to vss
 XNCCAS vss ibnc vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.6 pF to vss
@@ -93,9 +93,9 @@ XCLNN clampn clampp vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.4
 * Leg 1 is always on. Its gates take the rails where legs 2 to 4 take finel, so all four see the
 * same stacks. The idle legs stay on vx in the wide range, because parking them dumped charge on
 * the bias lines at every change of range.
-XLEG1 up dnb vddd vss clampn clampp vx vref ibp ibpc ibn ibnc vddd vss pump_leg
-XLEG2 up dnb finel finelb clampn clampp vx vref ibp ibpc ibn ibnc vddd vss pump_leg
-XLEG3 up dnb finel finelb clampn clampp vx vref ibp ibpc ibn ibnc vddd vss pump_leg
-XLEG4 up dnb finel finelb clampn clampp vx vref ibp ibpc ibn ibnc vddd vss pump_leg
+XLEG1 up dnb vddd vss clampn clampp vx vref ibp ibpc ibn ibnc vddd vss pump_leg ratio={ratio}
+XLEG2 up dnb finel finelb clampn clampp vx vref ibp ibpc ibn ibnc vddd vss pump_leg ratio={ratio}
+XLEG3 up dnb finel finelb clampn clampp vx vref ibp ibpc ibn ibnc vddd vss pump_leg ratio={ratio}
+XLEG4 up dnb finel finelb clampn clampp vx vref ibp ibpc ibn ibnc vddd vss pump_leg ratio={ratio}
 
 .ends pump
