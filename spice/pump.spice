@@ -1,6 +1,6 @@
 * One leg of I_u. The up path (NAND, two inverters) and the down path (NOR on dnb, two inverters)
 * have the same number of full-swing stages, each sized for its own load.
-.subckt pump_leg up dnb en enb clampn clampp vx vref ibp ibpc ibn ibnc vddd vss ratio=27
+.subckt pump_leg up dnb en enb clampn clampp vx vref ibp ibpc ibn ibnc vddd vss ratio=33
 .param wkickp = {5.5*ratio/21.6}
 .param wkickn = {3*ratio/21.6}
 .param norp = 4.5
@@ -61,7 +61,7 @@ XCNP nmid clampn vref vddd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.5
 * I_u is ratio times the 20 uA of a diode. Change ratio alone to re-centre I_u. It sets the number
 * of source fingers in every leg, the kick dummies, and the switch and cascode fingers of the diodes,
 * which run at the current density of the legs' 22 fingers.
-.param ratio = 27
+.param ratio = 33
 
 * PMOS BIAS DIODES
 XPDSRC prep_top ibp vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ source finger, 20 uA at 0.2 V overdrive
