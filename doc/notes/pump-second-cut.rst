@@ -21,7 +21,8 @@ Design
 - The source devices of a leg are ``ratio`` copies of the diode's own finger
   (m = ratio). The diodes' switch and cascode fingers are scaled to run at the
   current density of the legs' 22 fingers.
-- I_u is 27 x 20 uA, about 530 uA at the typical corner.
+- I_u is 33 x 20 uA, about 650 uA at the typical corner. That puts the whole
+  circuit's wide gain at 1.02 to 1.06 mV/ps at the typical corner.
 
 Pump bench
 ----------
@@ -97,3 +98,75 @@ block at the three corners, all on the schematic.
 - The whole circuit's offset was +95 mV in the wide range when dnb was driven
   from qdn, the minimum inverter inside the flip-flop's loop, whose slow
   rising edge started the down pulse late. dnb now has its own inverter.
+
+Results
+-------
+
+Every figure below comes from the schematic. The pump rows are from
+``signoff sim signoff/ankjit.toml pump --corner X`` at commit 315db43 (ratio
+33), the worse of the two ranges.
+
+================== ======== ======== ======== ========
+Row                tt       slow     fast     limit
+================== ======== ======== ======== ========
+pump_zero_charge   5.06     7.40     9.16     2 ps
+pump_supply_charge 11.2     19.7     39.2     20 ps/V
+pump_ontime_diff   7.82     14.3     10.6     2 ps
+pump_updn_match    1.37     2.39     2.73     1%
+pump_swing         4.65     6.70     3.55     1%
+pump_up_ripple     1.39     2.52     0.93     0.6%
+pump_memory        0.131    0.048    0.038    0.2%
+pump_kick          37.4     24.2     54.5     2 mV
+================== ======== ======== ======== ========
+
+The memory of the previous cycle, 6 to 7% in the first cut, is now within
+0.05 to 0.13%. The fine range is the worse one for the kick, the match and the
+zero charge. The on-time difference is largest at 1.7 V, where the down pulse
+of 350 ps delivers 10 to 15 ps less than the up pulse.
+
+Whole circuit at the typical corner:
+
+=========================================================== ============================== ========
+Run                                                         Figure                         Limit
+=========================================================== ============================== ========
+``signoff sim signoff/ankjit.toml top --corner tt``         span error 6.31%, gains 1.056  18%
+                                                            and 4.12 mV/ps
+``signoff sim signoff/ankjit.toml transfer --corner tt      gain 1.024 mV/ps, residual     3 ps
+--at fine=0``                                               21.8 ps, offset 19.1 ps
+``signoff sim signoff/ankjit.toml power --corner tt``       2.094 mW                       2 mW
+=========================================================== ============================== ========
+
+The wide residual does not bow smoothly. Neighbouring skews differ by up to
+15 ps from the line, so the samples still depend on what the bias lines went
+through in the cycles before. The same transfer run at 500 MHz (a stretch
+row) held every sample near vref.
+
+Attempts on the rows
+--------------------
+
+Pump bench at the typical corner, in the order they were run:
+
+========================================== ====== ====== ====== ====== ====== ====== ====== ======
+Change (commit)                            zero   supply ontime match  swing  ripple memory kick
+                                           ps     ps/V   ps     %      %      %      %      mV
+========================================== ====== ====== ====== ====== ====== ====== ====== ======
+first cut, old bench (014bdef)             16     n/a    n/a    6.40   2.79   1.17   n/a    n/a
+new drives, clamps, ratio 36 (3fc6ba2)     8.29   18.0   10.1   1.45   5.40   1.64   0.226  40.2
+dnb from its own inverter, ratio 27        2.62   19.2   15.2   1.10   3.06   0.95   0.094  34.0
+(63b2d1a)
+ratio 33 (315db43)                         5.06   11.2   7.82   1.37   4.65   1.39   0.131  37.4
+========================================== ====== ====== ====== ====== ====== ====== ====== ======
+
+The first cut's zero charge is its 10.0 fC over its 633 uA, read by its own
+bench, which had no supply, on-time, memory or kick readings. Its swing was
+read over 0.63 to 1.07 V.
+
+Whole circuit, ``top`` at the typical corner:
+
+============================================================= =========== ========= =========
+Change                                                        span error  wide gain fine gain
+============================================================= =========== ========= =========
+ratio 36, dnb from qdn                                        50.2%       1.450     6.609
+ratio 27, dnb from its own inverter                           20.0%       0.880     3.651
+ratio 33                                                      6.31%       1.056     4.122
+============================================================= =========== ========= =========
