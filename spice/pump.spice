@@ -1,5 +1,4 @@
-* One leg of I_u. The up path (NAND, two inverters) and the down path (NOR on dnb, two inverters)
-* have the same number of full-swing stages, each sized for its own load.
+* LEG
 .subckt pump_leg up dnb en enb clampn clampp vx vref ibp ibpc ibn ibnc vddd vss ratio=33
 .param wkickp = {5.5*ratio/21.6}
 .param wkickn = {3*ratio/21.6}
@@ -19,11 +18,12 @@ XNSWI nmid ngate nbot vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.0725 as=0.07
 XNSRC nbot ibn vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.18125 as=0.18125 pd=1.54 ps=1.54 m={ratio} mult={ratio} $ copies of the diode finger
 
 * UP DRIVE
+* Up and down take the same number of full-swing stages, each sized for its own load.
 XUNANDP1 upn up vddd vddd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ small, four legs load up
 XUNANDP2 upn en vddd vddd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XUNANDN1 upn up ups vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XUNANDN2 ups en vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XUINV1P upd upn vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XUINV1P upd upn vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fanout of two into the last stage and the dummy
 XUINV1N upd upn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XUINV2P pgate upd vddd vddd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ drives the 44 um switch gate
 XUINV2N pgate upd vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -32,12 +32,12 @@ XUINV2N pgate upd vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=
 * enb sits at the rail side of the PMOS stack, so dnb switches the device next to the output.
 XDNORP1 dtop enb vddd vddd sky130_fd_pr__pfet_01v8 w={norp} l=0.15 ad={0.29*norp} as={0.29*norp} pd={2*norp+0.58} ps={2*norp+0.58} $ stack of two, as strong as the NAND's single PMOS
 XDNORP2 dnor dnb dtop vddd sky130_fd_pr__pfet_01v8 w={norp} l=0.15 ad={0.29*norp} as={0.29*norp} pd={2*norp+0.58} ps={2*norp+0.58} $ stack of two
-XDNORN1 dnor dnb vss vss sky130_fd_pr__nfet_01v8 w={norn} l=0.15 ad={0.29*norn} as={0.29*norn} pd={2*norn+0.58} ps={2*norn+0.58}
+XDNORN1 dnor dnb vss vss sky130_fd_pr__nfet_01v8 w={norn} l=0.15 ad={0.29*norn} as={0.29*norn} pd={2*norn+0.58} ps={2*norn+0.58} $ sets the turn-off edge, tuned for equal on-times
 XDNORN2 dnor enb vss vss sky130_fd_pr__nfet_01v8 w={norn} l=0.15 ad={0.29*norn} as={0.29*norn} pd={2*norn+0.58} ps={2*norn+0.58}
-XDINV1P dnd dnor vddd vddd sky130_fd_pr__pfet_01v8 w={dn1p} l=0.15 ad={0.29*dn1p} as={0.29*dn1p} pd={2*dn1p+0.58} ps={2*dn1p+0.58}
-XDINV1N dnd dnor vss vss sky130_fd_pr__nfet_01v8 w={dn1n} l=0.15 ad={0.29*dn1n} as={0.29*dn1n} pd={2*dn1n+0.58} ps={2*dn1n+0.58}
+XDINV1P dnd dnor vddd vddd sky130_fd_pr__pfet_01v8 w={dn1p} l=0.15 ad={0.29*dn1p} as={0.29*dn1p} pd={2*dn1p+0.58} ps={2*dn1p+0.58} $ turn-off edge, tuned for equal on-times
+XDINV1N dnd dnor vss vss sky130_fd_pr__nfet_01v8 w={dn1n} l=0.15 ad={0.29*dn1n} as={0.29*dn1n} pd={2*dn1n+0.58} ps={2*dn1n+0.58} $ turn-on edge
 XDINV2P ngate dnd vddd vddd sky130_fd_pr__pfet_01v8 w={dn2p} l=0.15 ad={0.29*dn2p} as={0.29*dn2p} pd={2*dn2p+0.58} ps={2*dn2p+0.58} $ drives the 11 um switch gate
-XDINV2N ngate dnd vss vss sky130_fd_pr__nfet_01v8 w={dn2n} l=0.15 ad={0.29*dn2n} as={0.29*dn2n} pd={2*dn2n+0.58} ps={2*dn2n+0.58}
+XDINV2N ngate dnd vss vss sky130_fd_pr__nfet_01v8 w={dn2n} l=0.15 ad={0.29*dn2n} as={0.29*dn2n} pd={2*dn2n+0.58} ps={2*dn2n+0.58} $ turn-off edge, tuned for equal on-times
 
 * KICK DUMMY
 * A source device releases gate charge when its drain leaves the rail at turn-on. The dummy on
@@ -47,9 +47,11 @@ XKPS upd ibp upd vddd sky130_fd_pr__pfet_01v8 w={wkickp} l=0.5 ad={0.29*wkickp} 
 XKNS dnd ibn dnd vss sky130_fd_pr__nfet_01v8 w={wkickn} l=1 ad={0.29*wkickn} as={0.29*wkickn} pd={2*wkickn+0.58} ps={2*wkickn+0.58} $ the source's release onto ibn
 
 * CLAMPS
-* pmid and nmid are held at vref while rst is high and let go with it, before the sampler's
-* reset switch opens, so they start every cycle at the level of vx. Complementary halves cancel
-* most of the channel charge, which would otherwise follow vddd.
+* pmid and nmid are held at vref while rst is high, so every leg, idle or not, starts the cycle
+* from the same level whatever the last sample was. They are let go at about the moment the
+* sampler's reset switch opens. vx and the clamped nodes are both at vref then, so no cascode
+* conducts between them whichever opens first. Complementary halves cancel most of the channel
+* charge, which would otherwise follow vddd.
 XCPN pmid clampp vref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles 40 fF within the 0.6 ns reset
 XCPP pmid clampn vref vddd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCNN nmid clampp vref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -82,7 +84,7 @@ XNCCAS vss ibnc vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58
 * RANGE AND CLAMP DRIVE
 XFINEP finelb finel vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static
 XFINEN finelb finel vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRSTBP rstb rst vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRSTBP rstb rst vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small load on rst
 XRSTBN rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XCLPP clampp rstb vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ eight NMOS clamp gates
 XCLPN clampp rstb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
