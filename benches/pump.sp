@@ -127,19 +127,21 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps
 xp y a vddd vddd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
 .ends
 
-* Sizes of pfd_drive_b, which drives dnb.
+* Sizes of pfd_inv4 and pfd_drive_b, which take dnb from qdnb.
 .subckt bench_drive_b a y vddd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xp y a vddd vddd sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.9232 as=2.9232 pd=20.74 ps=20.74
+xn1 mid a vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xp1 mid a vddd vddd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xn2 y mid vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xp2 y mid vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends
 
 * PUMPS
 bqupbn qupb_n 0 v = v(vddd_n)*(1 - v(sigup))
-bqdnn qdn_n 0 v = v(vddd_n)*v(sigdn)
+bqdnbn qdnb_n 0 v = v(vddd_n)*(1 - v(sigdn))
 brstn rst_n 0 v = v(vddd_n)*v(sigrst)
 bfinen finel_n 0 v = v(vddd_n)*v(sigfine)
 xupdriven qupb_n up_n vddd_n vss bench_drive
-xdnbdriven qdn_n dnb_n vddd_n vss bench_drive_b
+xdnbdriven qdnb_n dnb_n vddd_n vss bench_drive_b
 cupn up_n vss 6f
 cdnbn dnb_n vss 6f
 vvxn vx_n vxwave 0
@@ -154,11 +156,11 @@ cibnn ibn_n vss 5f
 cibncn ibnc_n vss 5f
 
 bqupbl qupb_l 0 v = v(vddd_l)*(1 - v(sigup))
-bqdnl qdn_l 0 v = v(vddd_l)*v(sigdn)
+bqdnbl qdnb_l 0 v = v(vddd_l)*(1 - v(sigdn))
 brstl rst_l 0 v = v(vddd_l)*v(sigrst)
 bfinel finel_l 0 v = v(vddd_l)*v(sigfine)
 xupdrivel qupb_l up_l vddd_l vss bench_drive
-xdnbdrivel qdn_l dnb_l vddd_l vss bench_drive_b
+xdnbdrivel qdnb_l dnb_l vddd_l vss bench_drive_b
 cupl up_l vss 6f
 cdnbl dnb_l vss 6f
 vvxl vx_l vxwave 0
@@ -173,11 +175,11 @@ cibnl ibn_l vss 5f
 cibncl ibnc_l vss 5f
 
 bqupbh qupb_h 0 v = v(vddd_h)*(1 - v(sigup))
-bqdnh qdn_h 0 v = v(vddd_h)*v(sigdn)
+bqdnbh qdnb_h 0 v = v(vddd_h)*(1 - v(sigdn))
 brsth rst_h 0 v = v(vddd_h)*v(sigrst)
 bfineh finel_h 0 v = v(vddd_h)*v(sigfine)
 xupdriveh qupb_h up_h vddd_h vss bench_drive
-xdnbdriveh qdn_h dnb_h vddd_h vss bench_drive_b
+xdnbdriveh qdnb_h dnb_h vddd_h vss bench_drive_b
 cuph up_h vss 6f
 cdnbh dnb_h vss 6f
 vvxh vx_h vxwave 0

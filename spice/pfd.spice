@@ -23,11 +23,12 @@ xp y a vddd vddd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10
 .ends
 
 * Drives dnb, whose pump pulse starts on a falling edge and ends on a rising
-* one. The strengths are those of pfd_drive swapped between n and p, so dnb's
-* edges keep the timing of up's.
+* one. The strengths are roughly those of pfd_drive swapped between n and p,
+* trimmed in the pump bench so that a zero-skew cycle delivers equal up and
+* down charge at the typical corner.
 .subckt pfd_drive_b a y vddd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ as strong as the p of pfd_drive
-xp y a vddd vddd sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.9232 as=2.9232 pd=20.74 ps=20.74 $ as strong as the n of pfd_drive
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ starts the down pulse, trimmed for equal charge
+xp y a vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ ends the down pulse, trimmed for equal charge
 .ends
 
 * Input stage of ref and meas. Four times the area of a plain stage halves the
@@ -157,6 +158,10 @@ xdnout qdnb dn vddd vss pfd_drive
 * width alone.
 xdnbbuf qdnb dnbi vddd vss pfd_inv4
 xdnbout dnbi dnb vddd vss pfd_drive_b
+* The same two stages hang on qupb, so up and dn keep equal loads and the
+* width error stays within 1 ps.
+xupbbuf qupb upbi vddd vss pfd_inv4
+xupbout upbi upb vddd vss pfd_drive_b
 
 * The clear is taken from up and dn themselves, so a pulse ends only after
 * both outputs are high. Two gates with the inputs swapped give up and dn
