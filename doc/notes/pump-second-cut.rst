@@ -10,10 +10,13 @@ Design
 
 - Up and down have the same number of full-swing stages. NAND(up, en) and two
   inverters drive the PMOS switch, NOR(dnb, not en) and two inverters drive
-  the NMOS switch. The pfd provides dnb from its own inverter on qdnb and a
-  driver (``pfd_drive_b``) whose n and p strengths are those of ``pfd_drive``
-  swapped, so the falling start of dnb keeps the timing of the rising start
-  of up.
+  the NMOS switch.
+- The pfd provides dnb through a ``pfd_inv4`` on qdnb and a driver
+  (``pfd_drive_b``) whose n and p strengths are roughly those of
+  ``pfd_drive`` swapped, so the falling start of dnb keeps the timing of the
+  rising start of up. Its sizes were trimmed in the pump bench for equal up
+  and down charge at zero skew. The same two stages hang on qupb as a dummy
+  load, so up and dn see equal loads.
 - pmid and nmid are clamped to vref by complementary LVT switches while rst is
   high. The clamp lets go with rst, so every idle and active switched node
   starts the cycle at the level that vx starts at, and no cascode conducts
@@ -98,48 +101,65 @@ block at the three corners, all on the schematic.
 - The whole circuit's offset was +95 mV in the wide range when dnb was driven
   from qdn, the minimum inverter inside the flip-flop's loop, whose slow
   rising edge started the down pulse late. dnb now has its own inverter.
+- That inverter loaded qdnb alone and broke the pfd's width error at the slow
+  and fast corners (2.04 and 1.13 ps against 1 ps). The dummy stages on qupb
+  brought it back to 0.44 to 0.56 ps (``signoff sim signoff/ankjit.toml pfd``
+  at the three corners). The pfd now draws 0.41 mW at the typical corner,
+  against 0.35 mW before.
+- With ``pfd_drive_b`` at its first sizes, the low pulse on dnb came out
+  7.3 ps narrower than up at the pfd's outputs at zero skew (typical corner),
+  which the pump bench could not see while it drove dnb from an ideal edge.
+  The bench now copies the inverter too, and the trim of ``pfd_drive_b`` to
+  2.8 and 8 um brought the zero-skew charge of the wide range from 7.7 to
+  2.1 ps in a scratch run of the bench's first block.
 
 Results
 -------
 
 Every figure below comes from the schematic. The pump rows are from
-``signoff sim signoff/ankjit.toml pump --corner X`` at commit 315db43 (ratio
-33), the worse of the two ranges.
+``signoff sim signoff/ankjit.toml pump --corner X`` at commit e17fcba (ratio
+33, dnb through ``pfd_inv4`` and the trimmed ``pfd_drive_b``), the worse of
+the two ranges.
 
 ================== ======== ======== ======== ========
 Row                tt       slow     fast     limit
 ================== ======== ======== ======== ========
-pump_zero_charge   5.06     7.40     9.16     2 ps
-pump_supply_charge 11.2     19.7     39.2     20 ps/V
-pump_ontime_diff   7.82     14.3     10.6     2 ps
-pump_updn_match    1.37     2.39     2.73     1%
+pump_zero_charge   1.07     13.5     7.48     2 ps
+pump_supply_charge 17.4     65.3     22.3     20 ps/V
+pump_ontime_diff   8.39     12.4     11.6     2 ps
+pump_updn_match    1.38     2.39     2.73     1%
 pump_swing         4.65     6.70     3.55     1%
 pump_up_ripple     1.39     2.52     0.93     0.6%
-pump_memory        0.131    0.048    0.038    0.2%
-pump_kick          37.4     24.2     54.5     2 mV
+pump_memory        0.215    0.093    0.573    0.2%
+pump_kick          39.2     25.4     54.4     2 mV
 ================== ======== ======== ======== ========
 
-The memory of the previous cycle, 6 to 7% in the first cut, is now within
-0.05 to 0.13%. The fine range is the worse one for the kick, the match and the
-zero charge. The on-time difference is largest at 1.7 V, where the down pulse
-of 350 ps delivers 10 to 15 ps less than the up pulse.
+The memory of the previous cycle was 6 to 7% in the first cut and is now 0.03
+to 0.2% in most runs. The exception is the wide range at the fast corner
+(0.57%), where the cycle after +full scale delivered 0.75 fC less than the one
+after -full scale, and that has not been traced. The fine range is the worse
+one for the kick and the DC match. At the slow corner the wide range's down
+pulse of 150 ps delivers 12 ps less than the up pulse at 1.7 V and 1 ps more
+at 1.9 V, which is also the slope of its zero-skew charge against vddd. The
+pfd's dnb path (``pfd_inv4`` and ``pfd_drive_b``) slows more than the up path
+at low supply.
 
-Whole circuit at the typical corner:
+Whole circuit at the typical corner, at the same commit:
 
 =========================================================== ============================== ========
 Run                                                         Figure                         Limit
 =========================================================== ============================== ========
-``signoff sim signoff/ankjit.toml top --corner tt``         span error 6.31%, gains 1.056  18%
-                                                            and 4.12 mV/ps
-``signoff sim signoff/ankjit.toml transfer --corner tt      gain 1.024 mV/ps, residual     3 ps
---at fine=0``                                               21.8 ps, offset 19.1 ps
-``signoff sim signoff/ankjit.toml power --corner tt``       2.094 mW                       2 mW
+``signoff sim signoff/ankjit.toml top --corner tt``         span error 5.27%, gains 1.042  18%
+                                                            and 4.594 mV/ps
+``signoff sim signoff/ankjit.toml transfer --corner tt      gain 1.049 mV/ps, residual     3 ps
+--at fine=0``                                               14.0 ps, offset -4.0 ps
+``signoff sim signoff/ankjit.toml power --corner tt``       2.130 mW                       2 mW
 =========================================================== ============================== ========
 
 The wide residual does not bow smoothly. Neighbouring skews differ by up to
 15 ps from the line, so the samples still depend on what the bias lines went
-through in the cycles before. The same transfer run at 500 MHz (a stretch
-row) held every sample near vref.
+through in the cycles before. The transfer runs at 500 MHz (stretch rows) held
+every sample near vref, as the first cut's did.
 
 Attempts on the rows
 --------------------
@@ -155,7 +175,15 @@ new drives, clamps, ratio 36 (3fc6ba2)     8.29   18.0   10.1   1.45   5.40   1.
 dnb from its own inverter, ratio 27        2.62   19.2   15.2   1.10   3.06   0.95   0.094  34.0
 (63b2d1a)
 ratio 33 (315db43)                         5.06   11.2   7.82   1.37   4.65   1.39   0.131  37.4
+dnb through pfd_inv4, pfd_drive_b trimmed  1.07   17.4   8.39   1.38   4.65   1.39   0.215  39.2
+(e17fcba)
 ========================================== ====== ====== ====== ====== ====== ====== ====== ======
+
+At the slow and fast corners, the run at 315db43 gave zero charge 7.40 and
+9.16 ps, supply charge 19.7 and 39.2 ps/V, on-time difference 14.3 and
+10.6 ps, DC match 2.39 and 2.73%, swing 6.70 and 3.55%, ripple 2.52 and 0.93%,
+memory 0.048 and 0.038%, and kick 24.2 and 54.5 mV. The run at e17fcba is in
+the results table above.
 
 The first cut's zero charge is its 10.0 fC over its 633 uA, read by its own
 bench, which had no supply, on-time, memory or kick readings. Its swing was
@@ -169,4 +197,11 @@ Change                                                        span error  wide g
 ratio 36, dnb from qdn                                        50.2%       1.450     6.609
 ratio 27, dnb from its own inverter                           20.0%       0.880     3.651
 ratio 33                                                      6.31%       1.056     4.122
+dnb through pfd_inv4, pfd_drive_b trimmed                     5.27%       1.042     4.594
 ============================================================= =========== ========= =========
+
+At ratio 33 before the dnb trim, ``top`` gave 30.4% at the slow corner (gains
+0.916 and 3.063) and 6.26% at the fast one (1.057 and 4.125), and the
+``transfer`` runs at the typical corner gave a wide residual of 21.8 ps with
+19.1 ps of offset and a fine residual of 10.2 ps (gain 4.137 mV/ps) with
+20.4 ps of offset. The power bench read 2.094 mW.
