@@ -30,8 +30,8 @@ Design
 Pump bench
 ----------
 
-The ``pump`` bench drives three pumps through copies of ``pfd_drive`` and
-``pfd_drive_b``. Pump n runs at the corner's rail and carries the supply tones,
+The ``pump`` bench drives three pumps through copies of ``pfd_drive`` (up) and
+of ``pfd_inv4`` and ``pfd_drive_b`` (dnb). Pump n runs at the corner's rail and carries the supply tones,
 pumps l and h run at 1.7 and 1.9 V. vx is held by a source at 0.85 V, except in
 the cycles at full scale, where it moves as the held value would and returns
 during rst. The deck prints raw readings, and ``figures.py pump`` turns them
@@ -42,7 +42,7 @@ Figure              Definition                                                  
 =================== ============================================================== ========
 zero_charge_ps      charge of a zero-skew cycle over I_up, 0.2 ns before to 1 ns   2 ps
                     after the edge, worse range
-supply_charge_ps_v  the same at 1.9 V less at 1.7 V, over 0.2 V                    20 ps/V
+supply_charge_ps... the same at 1.9 V less at 1.7 V, over 0.2 V (ps_per_v)         20 ps/V
 ontime_diff_ps      up less down effective on-time (charge over DC current) for    2 ps
                     150 and 350 ps pulses, at 1.7 and 1.9 V
 updn_mismatch_pct   DC up and down currents at vref                                1%
@@ -70,7 +70,9 @@ block at the three corners, all on the schematic.
   corner. ``pfd_drive_b`` fixed the start. The NOR and its inverters were
   then sized in four steps (down on-time 87, 247, 176 and 133 ps against
   139 ps up), and the last step left up and down within 2 ps at 150 and
-  350 ps at the typical and slow corners and within 5 ps at the fast one.
+  350 ps at the typical and slow corners and within 5 ps at the fast one, at
+  the corner's own rail in the bench's first block. At 1.7 V the difference
+  was larger (see the results).
 - Up and down currents differed by 6.1% (typical), 7.0% (slow) and 4.6%
   (fast) although the two 20 uA references agreed within 0.3%. The legs' source
   fingers were 1.64 times as wide as the diode fingers, and the kit's
