@@ -30,31 +30,28 @@ Design
 Pump bench
 ----------
 
-The ``pump`` bench drives three pumps through copies of ``pfd_drive`` (up) and
-of ``pfd_inv4`` and ``pfd_drive_b`` (dnb). Pump n runs at the corner's rail and carries the supply tones,
-pumps l and h run at 1.7 and 1.9 V. vx is held by a source at 0.85 V, except in
+The ``pump`` bench drives three pumps through copies of ``pfd_drive`` (up)
+and of ``pfd_inv4`` and ``pfd_drive_b`` (dnb). Pump n runs at the corner's
+rail and carries the supply tones, pumps l and h run at 1.7 and 1.9 V. vx is held by a source at 0.85 V, except in
 the cycles at full scale, where it moves as the held value would and returns
 during rst. The deck prints raw readings, and ``figures.py pump`` turns them
 into figures.
 
-=================== ============================================================== ========
-Figure              Definition                                                     Limit
-=================== ============================================================== ========
-zero_charge_ps      charge of a zero-skew cycle over I_up, 0.2 ns before to 1 ns   2 ps
-                    after the edge, worse range
-supply_charge_ps... the same at 1.9 V less at 1.7 V, over 0.2 V (ps_per_v)         20 ps/V
-ontime_diff_ps      up less down effective on-time (charge over DC current) for    2 ps
-                    150 and 350 ps pulses, at 1.7 and 1.9 V
-updn_mismatch_pct   DC up and down currents at vref                                1%
-swing_change_pct    current at 0.59 and 1.11 V against 0.85 V, up and down         1%
-up_ripple_pct       up current p-p over its mean, 50 mVpp at 10 and 120 MHz        0.6%
-memory_pct          charge after a +full-scale cycle less after a -full-scale      0.2%
-                    one, over the full-scale charge
-kick_mv             largest step of ibp, ibpc, ibn or ibnc in the zero-skew cycle  2 mV
-                    of the fine range (four legs)
-=================== ============================================================== ========
+====================== ============================================================================================= =======
+Figure                 Definition                                                                                    Limit
+====================== ============================================================================================= =======
+zero_charge_ps         charge of a zero-skew cycle over I_up, 0.2 ns before to 1 ns after the edge                   2 ps
+supply_charge_ps_per_v the same at 1.9 V less at 1.7 V, over 0.2 V                                                   20 ps/V
+ontime_diff_ps         up less down effective on-time (charge over DC current), 150 and 350 ps pulses, 1.7 and 1.9 V 2 ps
+updn_mismatch_pct      DC up and down currents at vref                                                               1%
+swing_change_pct       current at 0.59 and 1.11 V against 0.85 V, up and down                                        1%
+up_ripple_pct          up current p-p over its mean, 50 mVpp at 10 and 120 MHz                                       0.6%
+memory_pct             charge after a +full-scale cycle less after a -full-scale one, over full scale                0.2%
+kick_mv                largest step of ibp, ibpc, ibn or ibnc in the fine range's zero-skew cycle                    2 mV
+====================== ============================================================================================= =======
 
-The bench's DC levels last 5 ns, because the bias lines take a few ns to
+Each figure is the worse of the two ranges, except the kick, which is judged
+with four legs. The bench's DC levels last 5 ns, because the bias lines take a few ns to
 recover from the turn-on kick and a 3 ns level read the current about 1% low.
 
 What was met on the way
