@@ -143,17 +143,17 @@ at 1.9 V, which is also the slope of its zero-skew charge against vddd. The
 pfd's dnb path (``pfd_inv4`` and ``pfd_drive_b``) slows more than the up path
 at low supply.
 
-Whole circuit at the typical corner, at the same commit:
+Whole circuit at the typical corner, at the same commit, each from
+``signoff sim signoff/ankjit.toml BENCH --corner tt`` (transfer with
+``--at fine=0``):
 
-=========================================================== ============================== ========
-Run                                                         Figure                         Limit
-=========================================================== ============================== ========
-``signoff sim signoff/ankjit.toml top --corner tt``         span error 5.27%, gains 1.042  18%
-                                                            and 4.594 mV/ps
-``signoff sim signoff/ankjit.toml transfer --corner tt      gain 1.049 mV/ps, residual     3 ps
---at fine=0``                                               14.0 ps, offset -4.0 ps
-``signoff sim signoff/ankjit.toml power --corner tt``       2.130 mW                       2 mW
-=========================================================== ============================== ========
+================== ================================================ ======
+Bench              Figure                                           Limit
+================== ================================================ ======
+top                span error 5.27%, gains 1.042 and 4.594 mV/ps    18%
+transfer, wide     gain 1.049 mV/ps, residual 14.0 ps, offset -4.0  3 ps
+power              2.130 mW                                         2 mW
+================== ================================================ ======
 
 The wide residual does not bow smoothly. Neighbouring skews differ by up to
 15 ps from the line, so the samples still depend on what the bias lines went
