@@ -145,15 +145,21 @@ at low supply.
 
 Whole circuit at the typical corner, at the same commit, each from
 ``signoff sim signoff/ankjit.toml BENCH --corner tt`` (transfer with
-``--at fine=0``):
+``--at fine=0`` and ``--at fine=1``):
 
 ================== ================================================ ======
 Bench              Figure                                           Limit
 ================== ================================================ ======
 top                span error 5.27%, gains 1.042 and 4.594 mV/ps    18%
 transfer, wide     gain 1.049 mV/ps, residual 14.0 ps, offset -4.0  3 ps
+transfer, fine     gain 4.607 mV/ps, residual 9.09 ps, offset -0.54 1 ps
 power              2.130 mW                                         2 mW
 ================== ================================================ ======
+
+``top`` at the slow corner read a span error of 25.6% (gains 0.950 and
+3.273 mV/ps). The fine range there carries about -77 mV of offset, which the
+pump bench's zero-skew charge (2.7 ps in the fine range at the slow corner)
+does not explain.
 
 The wide residual does not bow smoothly. Neighbouring skews differ by up to
 15 ps from the line, so the samples still depend on what the bias lines went
