@@ -22,6 +22,15 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps
 xp y a vddd vddd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ 15 fF settled within 70 ps
 .ends
 
+* Drives dnb, whose pump pulse starts on a falling edge and ends on a rising
+* one. The strengths are roughly those of pfd_drive swapped between n and p,
+* trimmed in the pump bench so that a zero-skew cycle delivers equal up and
+* down charge at the typical corner.
+.subckt pfd_drive_b a y vddd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ starts the down pulse, trimmed for equal charge
+xp y a vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ ends the down pulse, trimmed for equal charge
+.ends
+
 * Input stage of ref and meas. Four times the area of a plain stage halves the
 * threshold mismatch that turns into offset, and the larger pin capacitance
 * costs no supply power.
@@ -113,7 +122,7 @@ xpb top b vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 xpc y c top vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ stack of two, release after rst
 .ends
 
-.subckt pfd ref meas hold fine up dn rst trk finel vddd vss
+.subckt pfd ref meas hold fine up dn dnb rst trk finel vddd vss
 
 * INPUT BUFFERS
 * The ref and meas paths are the same cells with the same loads, because any
@@ -143,6 +152,16 @@ xmdnb mdn mdnb vddd vss pfd_inv
 xslavedn measck mdn qdn clearb qdnb vddd vss pfd_slave
 xqdn qdnb qdn vddd vss pfd_inv
 xdnout qdnb dn vddd vss pfd_drive
+* dnb feeds the pump's down path. qdn comes from a minimum inverter inside the
+* flip-flop's loop and gave dnb a slow start, so dnb takes its own inverter
+* from qdnb. Both edges of the down pulse are one stage later, which leaves its
+* width alone.
+xdnbbuf qdnb dnbi vddd vss pfd_inv4
+xdnbout dnbi dnb vddd vss pfd_drive_b
+* The same two stages hang on qupb, so up and dn keep equal loads and the
+* width error stays within 1 ps.
+xupbbuf qupb upbi vddd vss pfd_inv4
+xupbout upbi upb vddd vss pfd_drive_b
 
 * The clear is taken from up and dn themselves, so a pulse ends only after
 * both outputs are high. Two gates with the inputs swapped give up and dn
