@@ -5,7 +5,7 @@ XIBUFDIODE ibuf ibuf vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=
 XPBIASSINK pmos_bias ibuf vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ 10 uA, short so ibuf carries little gate
 XPBIASDIODE pmos_bias pmos_bias vdda vdda sky130_fd_pr__pfet_01v8 w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ 10 uA, small gate area so pmos_bias settles in 20 ns
 XFOLDSINK fold_bias ibuf vss vss sky130_fd_pr__nfet_01v8 w=1.45 l=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 $ 10 uA
-XFOLDDIODE fold_bias fold_bias vdda vdda sky130_fd_pr__pfet_01v8 w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 10 uA, 0.7 of one fold source at the same length
+XFOLDDIODE fold_bias fold_bias vdda vdda sky130_fd_pr__pfet_01v8 w=9.4 l=6 ad=2.726 as=2.726 pd=19.38 ps=19.38 $ 10 uA, 0.7 of one fold source at the same length
 XCASCPSINK cascode_p ibuf vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ 4 uA
 XCASCPDIODE cascode_p cascode_p vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.5 V below vdda, keeps the fold sources saturated
 XCASCNSOURCE cascode_n pmos_bias vdda vdda sky130_fd_pr__pfet_01v8 w=0.66 l=0.5 ad=0.1914 as=0.1914 pd=1.9 ps=1.9 $ 4.5 uA
@@ -20,34 +20,64 @@ XCASCPKICK vss ibuf cascode_p cascode_p sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad
 * FOLLOWERS
 * The sense follower must be back at its settled Vgs when the hold switch opens,
 * about 0.5 ns after the pump step, or its gate charge moves the held value. It
-* therefore runs at 75 uA and drives nothing but the native pair gate. The source
-* is the middle diffusion, which halves the junction on the sense node.
-XSENSE vdda vh sense vss sky130_fd_pr__nfet_03v3_nvt w=38 l=0.9 nf=2 ad=11.02 as=5.51 pd=77.16 ps=38.58 $ 34 um2 for 2.3 mV between the pair, 24 fF on vh
-XSENSESINK sense ibuf vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16 $ 75 uA, a falling step slews 60 fF in 0.2 ns
-XREPLICA vdda fb replica vss sky130_fd_pr__nfet_03v3_nvt w=38 l=0.9 nf=2 ad=11.02 as=5.51 pd=77.16 ps=38.58 $ matches XSENSE
+* therefore runs at 72 uA and drives nothing but the two input pair gates. The
+* source is the middle diffusion, which halves the junction on the sense node.
+XSENSE vdda vh sense vss sky130_fd_pr__nfet_03v3_nvt w=56 l=0.9 nf=2 ad=16.24 as=8.12 pd=113.2 ps=56.58 $ 50 um2 for 1.7 mV between the pair, 35 fF on vh
+XSENSESINK sense ibuf vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16 $ 72 uA, a falling step slews 60 fF in 0.25 ns
+XREPLICA vdda fb replica vss sky130_fd_pr__nfet_03v3_nvt w=56 l=0.9 nf=2 ad=16.24 as=8.12 pd=113.2 ps=56.58 $ matches XSENSE
 XREPLICASINK replica ibuf vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16 $ matches XSENSESINK
 
-* INPUT PAIR
-* One native pair works over the whole follower range at every corner, so no
-* hand-over is needed. Its off-state gate is the main load on the sense node.
-XTAILN tail ibuf vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=3 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 14 uA, 7 uA per side
+* INPUT PAIRS
+* The native pair carries the gain over the whole follower range at every corner,
+* and its off-state gate is the main load on the sense node. The LVT PMOS pair
+* adds gain where the follower output is lowest. Its thin oxide puts about
+* 8 fF/um2 on the sense node, and at equal gate capacitance its threshold
+* mismatch is more than twice the native's, so it stays small and takes a tenth
+* of the input gm.
+* Its n-well is tied to its tail.
+XTAILN tail ibuf vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=3 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 13 uA, 6.7 uA per side
 XPAIR1 fold_top_right sense tail vss sky130_fd_pr__nfet_03v3_nvt w=30 l=0.9 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ 27 um2 at the longest binned length, 45 fF off
 XPAIR2 fold_top_left replica tail vss sky130_fd_pr__nfet_03v3_nvt w=30 l=0.9 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ matches XPAIR1
+XTAILP tail_p pmos_bias vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2.7 uA, 1.3 uA per side
+XPAIRP1 fold_bottom_right sense tail_p tail_p sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 2 um2, 17 fF of gate on sense
+XPAIRP2 fold_bottom_left replica tail_p tail_p sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ matches XPAIRP1
 
 * FOLDED CASCODE
-XFOLDL fold_top_left fold_bias vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 14 uA, 80 um2 at low gm for 1.3 mV referred
-XFOLDR fold_top_right fold_bias vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ matches XFOLDL
+XFOLDL fold_top_left fold_bias vdda vdda sky130_fd_pr__pfet_01v8 w=13.4 l=6 nf=2 ad=1.943 as=3.886 pd=13.98 ps=27.96 $ 13.4 uA, 80 um2 at long length for low gm
+XFOLDR fold_top_right fold_bias vdda vdda sky130_fd_pr__pfet_01v8 w=13.4 l=6 nf=2 ad=1.943 as=3.886 pd=13.98 ps=27.96 $ matches XFOLDL
 XCASCPL mirror cascode_p fold_top_left vdda sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ short, for a fast fold node
 XCASCPR first cascode_p fold_top_right vdda sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XCASCPL
 XCASCNL mirror cascode_n fold_bottom_left vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ short, for a fast fold node
 XCASCNR first cascode_n fold_bottom_right vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches XCASCNL
-XMIRRORL fold_bottom_left mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 7 uA, 24 um2
-XMIRRORR fold_bottom_right mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMIRRORL
+XMIRRORL fold_bottom_left mirror vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=4.5 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ 8 uA, 24 um2 at long length for low gm
+XMIRRORR fold_bottom_right mirror vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=4.5 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ matches XMIRRORL
 
 * OUTPUT STAGE
-XDRIVE vout first vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 80 uA, minimum length keeps the gate load on first small
-XLOAD vout pmos_bias vdda vdda sky130_fd_pr__pfet_01v8 w=19.4 l=0.5 nf=2 ad=2.813 as=5.626 pd=19.98 ps=39.96 $ 80 uA, 30 V/us pull-up into 2.3 pF
+XDRIVE vout first vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 77 uA, minimum length keeps the gate load on first small
+XLOAD vout pmos_bias vdda vdda sky130_fd_pr__pfet_01v8 w=18.4 l=0.5 nf=2 ad=2.668 as=5.336 pd=18.98 ps=37.96 $ 77 uA, 30 V/us pull-up into 2.3 pF
 XNULL first miller vss sky130_fd_pr__res_high_po w=0.69 l=22 $ 11 kohm, puts the zero near the unity-gain frequency
-XMILLER vout miller sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ 0.34 pF, 45 MHz unity gain
+XMILLER vout miller sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ 0.34 pF, 55 MHz unity gain
+
+* SIZING (DR-12)
+* Typical corner at vin 0.85 V, on the schematic. The offset column is each
+* group's mismatch alone over the 60 samples of the buffer bench. Slew, unity
+* gain and phase margin are the worst of the three corners in the stability bench.
+*
+* Group             Devices                   Area per device   Current per device   Offset sigma
+* followers         XSENSE XREPLICA           50 um2            72 uA                1.75 mV
+* follower sinks    XSENSESINK XREPLICASINK   30 um2            72 uA                0.37 mV
+* native pair       XPAIR1 XPAIR2             27 um2            6.7 uA               2.13 mV
+* LVT PMOS pair     XPAIRP1 XPAIRP2           2 um2             1.3 uA               1.18 mV
+* fold sources      XFOLDL XFOLDR             80 um2            13.4 uA              0.42 mV
+* mirror            XMIRRORL XMIRRORR         24 um2            8.1 uA               0.49 mV
+* cascodes          XCASCPL/R XCASCNL/R       1.5 and 0.75 um2  6.7 uA               0.28 mV
+* tails             XTAILN XTAILP             12.6 and 0.25 um2 13.3 and 2.7 uA
+* output stage      XDRIVE XLOAD              1.5 and 9.2 um2   77 uA
+* bias branches     four diodes and sinks                       26 uA in all
+* Miller capacitor  XMILLER                   169 um2           0.34 pF
+*
+* The buffer draws 276 uA from vdda (0.497 mW) and has 3.16 mV of offset sigma.
+* Its slew is at least 25.5 V/us (slow), its unity gain at least 47 MHz and its
+* phase margin at least 67.8 deg (fast).
 
 .ends buffer
