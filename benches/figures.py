@@ -245,7 +245,8 @@ def pfd(samples, readings):
         raise FigureError("no pulse width at zero skew")
     error = max(abs(up[key] - down[key] - key * 1e-14) for key in up)
     ref = need(readings, "ref_rise", "reading")
-    figures = {"reset_pulse_ps": up[0] * 1e12, "width_error_ps": error * 1e12}
+    figures = {"reset_pulse_ps": up[0] * 1e12, "width_error_ps": error * 1e12,
+               "zero_width_ps": (up[0] - down[0]) * 1e12}
     for phase in ("trk_fall", "rst_rise", "trk_rise", "rst_fall"):
         figures[f"{phase}_ns"] = (need(readings, phase, "reading") - ref) * 1e9
     release = need(readings, "release_trk", "reading") - need(readings, "release_ref", "reading")

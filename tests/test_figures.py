@@ -334,6 +334,17 @@ def test_pfd_width_error_worst_and_sign():
     assert figures.figures_for("pfd", text)["width_error_ps"] == pytest.approx(400.0)
 
 
+def test_pfd_zero_width_signed():
+    assert figures.figures_for("pfd", pfd_log())["zero_width_ps"] == pytest.approx(0.0, abs=1e-6)
+    result = figures.figures_for("pfd", pfd_log(skew_error={0.0: 0.7e-12, 5e-12: 3e-12}))
+    assert result["zero_width_ps"] == pytest.approx(0.7)
+    assert figures.figures_for("pfd", pfd_log(skew_error={0.0: -1.4e-12}))["zero_width_ps"] == pytest.approx(-1.4)
+    # a longer dn pulse reads negative
+    text = pfd_log(skew_error={0.0: 0.7e-12})
+    text = text.replace("sample up", "sample xx").replace("sample dn", "sample up").replace("sample xx", "sample dn")
+    assert figures.figures_for("pfd", text)["zero_width_ps"] == pytest.approx(-0.7)
+
+
 def test_pfd_hold_and_fine_failures():
     assert figures.figures_for("pfd", pfd_log(trk_held=1.8))["hold_ok"] == 0.0
     assert figures.figures_for("pfd", pfd_log(release=2.4e-9))["hold_ok"] == 0.0
