@@ -23,7 +23,7 @@ XCASCPKICK vss ibuf cascode_p cascode_p sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad
 * therefore runs at 72 uA and drives nothing but the two input pair gates. The
 * source is the middle diffusion, which halves the junction on the sense node.
 XSENSE vdda vh sense vss sky130_fd_pr__nfet_03v3_nvt w=56 l=0.9 nf=2 ad=16.24 as=8.12 pd=113.2 ps=56.58 $ 50 um2 for 1.7 mV between the pair, 35 fF on vh
-XSENSESINK sense ibuf vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16 $ 72 uA, a falling step slews 60 fF in 0.25 ns
+XSENSESINK sense ibuf vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16 $ 72 uA, sets the falling slew of the sense node
 XREPLICA vdda fb replica vss sky130_fd_pr__nfet_03v3_nvt w=56 l=0.9 nf=2 ad=16.24 as=8.12 pd=113.2 ps=56.58 $ matches XSENSE
 XREPLICASINK replica ibuf vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16 $ matches XSENSESINK
 
@@ -33,8 +33,7 @@ XREPLICASINK replica ibuf vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 nf=2 ad=2.175
 * adds gain where the follower output is lowest. Its thin oxide puts about
 * 8 fF/um2 on the sense node, and at equal gate capacitance its threshold
 * mismatch is more than twice the native's, so it stays small and takes a tenth
-* of the input gm.
-* Its n-well is tied to its tail.
+* of the input gm. Its n-well is tied to its tail.
 XTAILN tail ibuf vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=3 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 13 uA, 6.7 uA per side
 XPAIR1 fold_top_right sense tail vss sky130_fd_pr__nfet_03v3_nvt w=30 l=0.9 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ 27 um2 at the longest binned length, 45 fF off
 XPAIR2 fold_top_left replica tail vss sky130_fd_pr__nfet_03v3_nvt w=30 l=0.9 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ matches XPAIR1
