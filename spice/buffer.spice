@@ -22,9 +22,9 @@ XCASCPKICK vss ibuf cascode_p cascode_p sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad
 * about 0.5 ns after the pump step, or its gate charge moves the held value. It
 * therefore runs at 72 uA and drives nothing but the two input pair gates. The
 * source is the middle diffusion, which halves the junction on the sense node.
-XSENSE vdda vh sense vss sky130_fd_pr__nfet_03v3_nvt w=56 l=0.9 nf=2 ad=16.24 as=8.12 pd=113.2 ps=56.58 $ 50 um2 for 1.7 mV between the pair, 35 fF on vh
+XSENSE vdda vh sense vss sky130_fd_pr__nfet_03v3_nvt w=48 l=0.9 nf=2 ad=13.92 as=6.96 pd=97.16 ps=48.58 $ 43 um2 for 1.9 mV between the pair, 30 fF on vh
 XSENSESINK sense ibuf vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16 $ 72 uA, sets the falling slew of the sense node
-XREPLICA vdda fb replica vss sky130_fd_pr__nfet_03v3_nvt w=56 l=0.9 nf=2 ad=16.24 as=8.12 pd=113.2 ps=56.58 $ matches XSENSE
+XREPLICA vdda fb replica vss sky130_fd_pr__nfet_03v3_nvt w=48 l=0.9 nf=2 ad=13.92 as=6.96 pd=97.16 ps=48.58 $ matches XSENSE
 XREPLICASINK replica ibuf vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16 $ matches XSENSESINK
 
 * INPUT PAIRS
@@ -63,9 +63,9 @@ XMILLER vout miller sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ 0.34 pF, 55 MHz unity
 * gain and phase margin are the worst of the three corners in the stability bench.
 *
 * Group             Devices                   Area per device   Current per device   Offset sigma
-* followers         XSENSE XREPLICA           50 um2            72 uA                1.75 mV
-* follower sinks    XSENSESINK XREPLICASINK   30 um2            72 uA                0.37 mV
-* native pair       XPAIR1 XPAIR2             27 um2            6.7 uA               2.13 mV
+* followers         XSENSE XREPLICA           43 um2            72 uA                1.89 mV
+* follower sinks    XSENSESINK XREPLICASINK   30 um2            72 uA                0.39 mV
+* native pair       XPAIR1 XPAIR2             27 um2            6.7 uA               2.14 mV
 * LVT PMOS pair     XPAIRP1 XPAIRP2           2 um2             1.3 uA               1.18 mV
 * fold sources      XFOLDL XFOLDR             80 um2            13.4 uA              0.42 mV
 * mirror            XMIRRORL XMIRRORR         24 um2            8.1 uA               0.49 mV
@@ -75,8 +75,8 @@ XMILLER vout miller sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ 0.34 pF, 55 MHz unity
 * bias branches     four diodes and sinks                       26 uA in all
 * Miller capacitor  XMILLER                   169 um2           0.34 pF
 *
-* The buffer draws 276 uA from vdda (0.497 mW) and has 3.16 mV of offset sigma.
-* Its slew is at least 25.5 V/us (slow), its unity gain at least 47 MHz and its
+* The buffer draws 276 uA from vdda (0.497 mW) and has 3.24 mV of offset sigma.
+* Its slew is at least 25.6 V/us (slow), its unity gain at least 47 MHz and its
 * phase margin at least 67.8 deg (fast).
 
 .ends buffer

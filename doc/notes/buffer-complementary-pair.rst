@@ -31,8 +31,8 @@ took the phase margin at the typical corner to 58 deg at 100 MHz
 Fix: the PMOS pair is 2 um2 per device at 2.7 uA. Its threshold mismatch at
 equal gate capacitance is more than twice the native's, so it is weighted by a
 small share of gm rather than made large. The offset that this costs was won
-back with longer fold and mirror devices at the same area and with larger
-followers.
+back with longer fold and mirror devices at the same area and with followers
+of 48/0.9 instead of 38/0.9.
 
 Attempts
 --------
@@ -55,8 +55,8 @@ v8      v7, native pair 38/0.9, sinks 30/4                          3.14 mV     
 v9      v7, followers 46/0.9, sinks 30/4                            3.21 mV       1.95, 0.90, 0.81 mV
 v10     v7, PMOS 2/2                                                3.30 mV       2.08, 0.95, 0.92 mV
 v11     v7, PMOS 2/4                                                3.31 mV       4.42, 1.14, 1.07 mV
-f48     final, followers 48/0.9                                     3.24 mV       1.42, 0.83, 0.79 mV
-final   v6, output stage 77 uA                                      3.16 mV       1.71, 0.88, 0.84 mV
+v6p     v6, output stage 77 uA                                      3.16 mV       1.71, 0.88, 0.84 mV
+final   v6p, followers 48/0.9                                       3.24 mV       1.42, 0.83, 0.79 mV
 ======  ==========================================================  ============  ======================
 
 Some findings from these runs:
@@ -65,8 +65,13 @@ Some findings from these runs:
   every sink and tail shares, and the held value moved more.
 - Fold sources of 10/8 and a mirror of 4/6 took another 0.01 mV off the offset
   but cut the unity gain to 41 MHz at the fast corner, so they were dropped.
-- The 56 um followers add about 11 fF on vh (24 to 35 fF, from an ac run at
-  1 MHz), which raises C_x by about 2% and lowers the gain by as much. The
+- Followers of 56/0.9 (v6p) gave the most offset margin, but at the slow
+  corner they moved the held value by 2.13 mV, bowed by 0.93 mV and depended
+  on the earlier cycle by 0.94 mV, against 1.79, 0.80 and 0.84 mV for the
+  first cut. At 48/0.9 every held-charge figure stays within 0.16 mV of the
+  first cut at every corner, so we kept 48/0.9 and 3.24 mV.
+- The 48/0.9 followers add about 6 fF on vh (24 to 30 fF, from an ac run at
+  1 MHz), which raises C_x by about 1% and lowers the gain by as much. The
   pump's I_u must be re-centred with it.
 
 Offset of each group
@@ -78,17 +83,17 @@ Each group's mismatch alone, with the others switched off, over the same
 =================  ============
 Group              Offset sigma
 =================  ============
-native pair        2.13 mV
-followers          1.75 mV
+native pair        2.14 mV
+followers          1.89 mV
 LVT PMOS pair      1.18 mV
 mirror             0.49 mV
 fold sources       0.42 mV
-follower sinks     0.37 mV
+follower sinks     0.39 mV
 cascodes           0.28 mV
 =================  ============
 
 The native pair and the followers set the offset, and both trade against the
-load on the sense node or on vh. The ``buffer_offset`` row reads 3.16 mV
+load on the sense node or on vh. The ``buffer_offset`` row reads 3.24 mV
 against 3.3 mV.
 
 Held charge
@@ -109,18 +114,19 @@ after the step.
 Corner  Buffer               Move                   Bow                    Dependence, lag
 ======  ===================  =====================  =====================  =====================
 tt      first cut            1.51 mV                0.79 mV                0.82 mV, 5.6 mV
-tt      final                1.71 mV                0.88 mV                0.84 mV, 5.9 mV
+tt      final                1.42 mV                0.83 mV                0.79 mV, 5.7 mV
 slow    first cut            1.79 mV                0.80 mV                0.75 mV, 4.7 mV
-slow    final                2.13 mV                0.93 mV                0.94 mV, 4.9 mV
+slow    final                1.83 mV                0.85 mV                0.88 mV, 4.7 mV
 fast    first cut            1.12 mV                0.75 mV                0.84 mV, 6.9 mV
-fast    final                1.14 mV                0.80 mV                0.83 mV, 7.3 mV
+fast    final                1.28 mV                0.76 mV                0.79 mV, 7.2 mV
 ======  ===================  =====================  =====================  =====================
 
 This bench returns vh to 0.85 V every cycle while the loop is still settling
 from the last one, so its bow and dependence read higher than those of the
 follower-lag note (0.54 and 0.22 mV), for the first cut too. Against the first
-cut on the same bench, the final buffer moves the held value by at most
-0.34 mV more, at the slow corner.
+cut on the same bench, the final buffer is worse by at most 0.16 mV in move
+(fast), 0.05 mV in bow and 0.13 mV in dependence (slow), and its sense
+follower is within 7.2 mV of its settled Vgs 0.5 ns after the step.
 
 Stability, slew and power
 -------------------------
@@ -132,9 +138,9 @@ schematic:
 ======  ====================  ===============  =============
 Corner  Phase margin          Unity gain       Slew
 ======  ====================  ===============  =============
-tt      72.9 to 73.3 deg      54.0 to 55.4 MHz 29.9 V/us
-slow    74.6 to 74.7 deg      57.3 to 60.3 MHz 25.5 V/us
-fast    67.8 deg              47.1 to 48.0 MHz 34.5 V/us
+tt      72.9 to 73.3 deg      54.1 to 55.4 MHz 29.9 V/us
+slow    74.6 to 74.7 deg      57.4 to 60.3 MHz 25.6 V/us
+fast    67.8 deg              47.1 to 48.0 MHz 34.6 V/us
 ======  ====================  ===============  =============
 
 The stability deck now steps vh between 0.6 and 1.1 V after its ac runs and
