@@ -3,7 +3,7 @@ PFD mismatch between the ref and meas paths
 
 Any difference in delay between the ref and meas paths reads as skew. The
 ``pfd`` bench now prints ``zero_width_ps``, the up width less the dn width in
-its zero-skew cycle (the fifth, after cycles at -200, -50 and -5 ps), and the
+its zero-skew cycle (cycle 5, after cycles at -200, -50 and -5 ps), and the
 ``pfd_zero_width`` row judges its sigma over 60 samples at the typical corner
 against the plan's 1 ps.
 
