@@ -61,13 +61,14 @@ final   v6p, followers 48/0.9                                       3.24 mV     
 
 Some findings from these runs:
 
-- The wider sinks of v8 and v9 put more gate-drain capacitance on ibuf, which
-  every sink and tail shares, and the held value moved more.
+- The 30/4 sinks of v8 and v9 moved the held value more, most likely through
+  their larger gate-drain capacitance on ibuf, which every sink and tail
+  shares. They also ran about 6 uA above 72 uA.
 - Fold sources of 10/8 and a mirror of 4/6 took another 0.01 mV off the offset
   but cut the unity gain to 41 MHz at the fast corner, so they were dropped.
 - Followers of 56/0.9 (v6p) gave the most offset margin, but at the slow
   corner they moved the held value by 2.13 mV, bowed by 0.93 mV and depended
-  on the earlier cycle by 0.94 mV, against 1.79, 0.80 and 0.84 mV for the
+  on the earlier cycle by 0.94 mV, against 1.79, 0.80 and 0.75 mV for the
   first cut. At 48/0.9 every held-charge figure stays within 0.16 mV of the
   first cut at every corner, so we kept 48/0.9 and 3.24 mV.
 - The 48/0.9 followers add about 6 fF on vh (24 to 30 fF, from an ac run at
