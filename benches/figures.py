@@ -255,16 +255,27 @@ def phase_margin(rows):
     raise FigureError("loop gain never falls through 1")
 
 
-def pfd(samples, readings):
-    half = need(readings, "half", "reading")
+def pulse_widths(samples, least):
+    """up and dn widths keyed by skew in units of 0.01 ps, with a zero-skew pair."""
     up = dict((round(x * 1e14), width) for x, width in need(samples, "up", "sample tag"))
     down = dict((round(x * 1e14), width) for x, width in need(samples, "dn", "sample tag"))
     unique_skews(samples["up"])
     unique_skews(samples["dn"])
-    if set(up) != set(down) or len(up) < 3:
-        raise FigureError("up and dn widths must cover the same skews, three at least")
+    if set(up) != set(down) or len(up) < least:
+        raise FigureError(f"up and dn widths must cover the same skews, {least} at least")
     if 0 not in up:
         raise FigureError("no pulse width at zero skew")
+    return up, down
+
+
+def pfd_match(samples, readings):
+    up, down = pulse_widths(samples, 1)
+    return {"zero_width_ps": (up[0] - down[0]) * 1e12}
+
+
+def pfd(samples, readings):
+    half = need(readings, "half", "reading")
+    up, down = pulse_widths(samples, 3)
     error = max(abs(up[key] - down[key] - key * 1e-14) for key in up)
     ref = need(readings, "ref_rise", "reading")
     figures = {"reset_pulse_ps": up[0] * 1e12, "width_error_ps": error * 1e12,
@@ -363,7 +374,7 @@ def pump(samples, readings):
 
 BENCHES = {"transfer": transfer, "top": top, "offset": offset, "ripple": ripple,
            "hold": hold, "droop": droop, "power": power, "powerup": powerup, "sampler": sampler,
-           "pfd": pfd, "pump": pump}
+           "pfd": pfd, "pfd_match": pfd_match, "pump": pump}
 
 
 def figures_for(bench, text):

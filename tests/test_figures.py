@@ -498,3 +498,18 @@ def test_pump_refuses_bad_logs():
         figures.figures_for("pump", log_of([], readings) + "\nreading i_up_low_wide_n nan")
     with pytest.raises(figures.FigureError):
         figures.figures_for("pump", log_of([], readings) + "\nreading kick")
+
+
+def test_pfd_match_zero_width_signed():
+    for up, down, expected in ((150.7e-12, 150.0e-12, 0.7), (150.0e-12, 151.4e-12, -1.4)):
+        text = log_of([("up", 0.0, up), ("dn", 0.0, down)])
+        assert figures.figures_for("pfd_match", text)["zero_width_ps"] == pytest.approx(expected)
+
+
+def test_pfd_match_missing_or_garbled():
+    with pytest.raises(figures.FigureError):
+        figures.figures_for("pfd_match", log_of([("up", 0.0, 150e-12)]))
+    with pytest.raises(figures.FigureError):
+        figures.figures_for("pfd_match", log_of([("up", 5e-12, 150e-12), ("dn", 5e-12, 150e-12)]))
+    with pytest.raises(figures.FigureError):
+        figures.figures_for("pfd_match", "sample up 0 1.5e-10\nsample dn 0 1.5e-1O\n")
