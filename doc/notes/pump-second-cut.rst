@@ -157,7 +157,10 @@ power              2.130 mW                                         2 mW
 ================== ================================================ ======
 
 ``top`` at the slow corner read a span error of 25.6% (gains 0.950 and
-3.273 mV/ps), and at the fast corner 16.4% (1.056 and 3.680 mV/ps). The fine range there carries about -77 mV of offset, which the
+3.273 mV/ps), and at the fast corner 16.4% (1.056 and 3.680 mV/ps). The wide
+``transfer`` read a gain of 0.908 mV/ps, a residual of 16.0 ps and an offset
+of -10.1 ps at the slow corner, and 1.036 mV/ps, 16.7 ps and -10.7 ps at the
+fast one. The fine range there carries about -77 mV of offset, which the
 pump bench's zero-skew charge (2.7 ps in the fine range at the slow corner)
 does not explain.
 
