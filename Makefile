@@ -60,10 +60,10 @@ stretch: layout
 
 # Each block's shortest bench at the crossings of the specification's ranges,
 # outside CI; doc/crossings.rst records the results
-CROSSINGS := slow fast_low slow_rc_low fast_rc_high
+CROSSINGS := slow,fast_low,slow_rc_low,fast_rc_high
 crossings: layout
-	@status=0; for bench in pfd pump sampler stability; do for corner in $(CROSSINGS); do \
-	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner || status=1; done; done; exit $$status
+	@status=0; for bench in pfd pump sampler stability; do \
+	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) || status=1; done; exit $$status
 
 # Skews beyond the range at every corner, for the datasheet's capture range
 capture: layout

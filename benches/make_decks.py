@@ -121,6 +121,10 @@ Rfine fine_src fine 50
 * MACRO AND ADC LOAD
 XDUT ref meas hold fine vref iref vout vddd vdda 0 ankjit
 CADC vout 0 2p
+
+* Gear integration: the trapezoidal rule rang on the pump's switched nodes and
+* moved held values by up to 20 mV with the step size.
+.option method=gear
 """
 
 

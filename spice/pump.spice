@@ -62,8 +62,9 @@ XCNP nmid clampn vref vddd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.5
 
 * I_u is ratio times the 20 uA of a diode. Change ratio alone to re-centre I_u. It sets the number
 * of source fingers in every leg, the kick dummies, and the switch and cascode fingers of the diodes,
-* which run at the current density of the legs' 22 fingers.
-.param ratio = 33
+* which run at the current density of the legs' 22 fingers. Above 36 the NMOS diode's LVT cascode
+* finger falls under the kit's 0.42 um.
+.param ratio = 36
 
 * PMOS BIAS DIODES
 XPDSRC prep_top ibp vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ source finger, 20 uA at 0.2 V overdrive
