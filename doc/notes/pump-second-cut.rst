@@ -213,3 +213,25 @@ At ratio 33 before the dnb trim, ``top`` gave 30.4% at the slow corner (gains
 ``transfer`` runs at the typical corner gave a wide residual of 21.8 ps with
 19.1 ps of offset and a fine residual of 10.2 ps (gain 4.137 mV/ps) with
 20.4 ps of offset. The power bench read 2.094 mW.
+
+Whole circuit with the extracted sampler
+----------------------------------------
+
+Once the drawn sampler was simulated extracted, and the decks moved to gear
+integration (design note "Whole-circuit runs capped at a 10 ps step"), the
+trapezoidal figures above no longer held. ``top`` at the typical corner with
+``ratio`` at 33 gave 0.943 and 3.54 mV/ps. I_u was raised to ``ratio`` 36,
+the most that the NMOS diode's LVT cascode finger allows at 0.42 um. The whole
+CI run that followed (``.ci/run`` on a clean clone of 42c5712) gave:
+
+============== ======= ======= ======= ==============
+Row            tt      slow    fast    limit
+============== ======= ======= ======= ==============
+gain_wide      1.025   0.909   1.035   0.9 to 1.3
+gain_fine      3.733   3.187   3.830   3.6 to 5.2
+residual_wide  16.5    17.7    15.8    3 ps
+residual_fine  8.19    8.56    8.34    1 ps
+function       15.7%   24.5%   13.1%   18%
+============== ======= ======= ======= ==============
+
+The fine range gives 3.6 to 3.7 times the wide gain, not 4, at every corner.
