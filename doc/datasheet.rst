@@ -91,6 +91,45 @@ The fine pin is latched on the rising edge of rst, when up and down are both
 low, so a change takes effect from the next cycle and never splits a pump
 pulse. A held sample is not disturbed by a change of fine.
 
+Start-up
+--------
+
+The pump's bias lines carry several picofarads of bypass fed by 20 uA, so
+they need about 0.4 us after the rails come up. Until then the held output is
+not valid. In the power-up run (``powerup`` bench, clocks running from the
+middle of the supply ramp, one sample kept every 13 cycles) the held output
+was still moving 0.5 us after the ramp at every corner, so the run gave no
+cycle count, and at the typical corner the hold latch came up set. Firmware
+must discard the samples of the first microsecond after power-up and release
+hold once before the first sample it keeps.
+
+Capture range
+-------------
+
+A meas edge that leads ref by more than the capture range falls inside the
+reset phase and is lost, so that cycle reads above the top of the output
+range. ``make capture`` held leads of 250 to 1100 ps, each after a run at
+zero skew (schematic, sampler extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Last lead read as a lead
+     - First lead read as over range
+   * - tt
+     - 750 ps (0.296 V)
+     - 900 ps (1.332 V)
+   * - slow
+     - 350 ps (0.528 V)
+     - 450 ps (1.404 V)
+   * - fast
+     - 900 ps (0.254 V)
+     - 1100 ps (1.273 V)
+
+Leads beyond the range and lags of 250 and 500 ps drive vout outside
+0.55 to 1.15 V, and the next cycle is clean.
+
 Bad input
 ---------
 

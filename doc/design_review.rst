@@ -73,8 +73,8 @@ its identifier. The last column names the row or bench that covers it in
      - minor
      - The capture range is given per corner, and firmware treats either end
        of the scale as over range.
-     - A ``top`` run at -500 and +500 ps at the slow corner is not built yet
-       (pending ``capture_range``).
+     - ``make capture`` holds leads of 250 to 1100 ps and lags of 250 and
+       500 ps at every corner; the datasheet gives the capture range.
    * - DR-8
      - fine raised during a pump pulse gives net charge from unequal legs.
      - minor
@@ -157,3 +157,55 @@ its identifier. The last column names the row or bench that covers it in
      - The power deck ties fine high and drives zero skew itself, as a stated
        exception to the rule that conditions reach decks only as parameters.
      - Row ``power_fine_range`` (``power.fine_latched`` at least 0.9).
+
+Status after the second-cut pump
+--------------------------------
+
+From ``.ci/run`` on a clean clone of 42c5712 (schematic, sampler extracted),
+and ``make crossings`` and ``make capture`` on the same design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Id
+     - Status
+   * - DR-1
+     - Open. Up-current ripple 1.1 to 2.8% against 0.6%, ripple row 4.0 to
+       26.2 ps against 5 ps.
+   * - DR-2, DR-11
+     - Wide gain met at every corner (0.909 to 1.035 mV/ps). Fine gain open
+       at slow (3.19 mV/ps), because the fine range gives about 3.7 times the
+       wide gain rather than 4.
+   * - DR-3
+     - Open. Offset 43.2 ps (mean -6.6, sigma 12.2), up and down currents
+       1.5 to 3.0% apart in the pump bench.
+   * - DR-4
+     - Open at slow: the reset switch reads 806 ohm over the full swing,
+       against 400.
+   * - DR-5
+     - The followers stay, with the complementary pair behind them. The
+       residual rows are open for the pump's reasons.
+   * - DR-6
+     - Met: droop 0.10 to 0.27 mV at 100 C.
+   * - DR-7
+     - Run: capture range in the datasheet.
+   * - DR-8
+     - Met: ``pfd_fine_latch`` at every corner.
+   * - DR-9, SR-1, SR-2
+     - Not built (sequencer and model).
+   * - DR-10
+     - Memory of the previous cycle met at slow and fast and 0.207% at tt
+       against 0.2%, from 6 to 7% in the first cut. Zero-skew charge per
+       volt of vddd open at slow (67.8 ps/V) and fast (28.6).
+   * - DR-12
+     - Met: buffer offset sigma 3.24 mV over 60 samples, stability 67.8 deg
+       or more, buffer power 0.497 mW.
+   * - DR-13
+     - Open. The whole CI run took 503.6 CPU-minutes, and the bias lines
+       still need about 0.4 us, so the decks start their clocks at 400 ns.
+   * - DR-14
+     - Open. The stages are equal in number, but the on-times differ by 9.7
+       to 15.3 ps against 2 ps.
+   * - SR-3
+     - Met: ``power_fine_range`` reads 1.0.

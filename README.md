@@ -13,31 +13,52 @@ Ankjit is an on-chip timing-jitter monitor for a processor die on SKY130 at 1.8 
 
 ## Results
 
-Every figure below comes from the schematic, before the sampler was drawn, in the first whole `signoff run signoff/ankjit.toml` of this version, except stability, which comes from `signoff sim signoff/ankjit.toml stability --corner tt,slow,fast` after its deck was changed to use vddd. "Met" means met at every corner that the row names. Rows that are not met are listed, with their reasons, in `signoff/pending`.
+Every figure below comes from one run, `.ci/run` on a clean clone of commit 42c5712 with an empty HOME, which ended SIGNOFF OPEN for both configurations with exit 0. The sampler is simulated from its extracted layout; the pfd, pump, bias and buffer are schematics with estimated wire loads. Rows that are not met are listed, with their reasons, in `signoff/pending`.
 
-| Row | Limit | At tt | Worst corner | Met |
-|---|---|---|---|---|
-| function_typ (span error, tt) | at most 18% | 16.0% | | yes |
-| function (span error) | at most 18% | 16.0% | 25.6% (slow) | no |
-| gain_wide | 0.9 to 1.3 mV/ps | 1.018 | 0.834 (slow) | no |
-| gain_fine | 3.6 to 5.2 mV/ps | 3.68 | 2.10 (slow) | no |
-| residual_wide | at most 3 ps | 16.0 ps | 31.5 ps (slow) | no |
-| residual_fine | at most 1 ps | 10.2 ps | 47.7 ps (slow) | no |
-| offset (30 samples, tt) | within 15 ps | 47.7 ps | | no |
-| ripple | at most 5 ps p-p | 13.9 ps | 31.3 ps (slow) | no |
-| settle | at most 2 mV | 0.03 mV | 0.19 mV (slow) | yes |
-| droop (100 C) | at most 2 mV | 0.10 mV | 0.10 mV | yes |
-| power (tt, fine range) | at most 2 mW | 2.09 mW | | no |
-| stability | at least 60 deg | 76.8 deg | 72.6 deg (fast) | yes |
-| model_track, spectrum | 2%, 1% | not built | | no |
-| logic_bench, logic_reset, flow_* | 0 | not built | | no |
-| pfd timing and pulse rows (project's own) | windows of the cycle timing | all in window | | yes |
-| pump_up_ripple (project's own, DR-1) | at most 0.6% | 1.17% | 2.23% (slow) | no |
-| pump_updn_match (project's own, DR-3) | at most 1.2% | 6.4% | 7.7% (fast) | no |
+| Row | Limit | tt | slow | fast | Met |
+|---|---|---|---|---|---|
+| function_typ (span error) | at most 18% | 15.7% | | | yes |
+| function (span error) | at most 18% | 15.7% | 24.5% | 13.1% | no |
+| gain_wide | 0.9 to 1.3 mV/ps | 1.025 | 0.909 | 1.035 | yes |
+| gain_fine | 3.6 to 5.2 mV/ps | 3.733 | 3.187 | 3.830 | no |
+| residual_wide | at most 3 ps | 16.5 | 17.7 | 15.8 | no |
+| residual_fine | at most 1 ps | 8.19 | 8.56 | 8.34 | no |
+| offset (30 samples, tt) | within 15 ps | 43.2 (mean -6.6, sigma 12.2) | | | no |
+| ripple, worst of 6 cases | at most 5 ps p-p | 15.8 | 26.2 | 16.9 | no |
+| settle | at most 2 mV | 0.74 | 0.86 | 0.80 | yes |
+| droop (100 C) | at most 2 mV | 0.18 | 0.27 | 0.14 | yes |
+| power (fine range) | at most 2 mW | 2.200 | | | no |
+| stability, 0.6 and 1.1 V | at least 60 deg | 72.9 | 74.6 | 67.8 | yes |
+| model_track, spectrum | 2%, 1% | not built | | | no |
+| logic_bench, logic_reset, flow_* | 0 | not built | | | no |
 
-Stretch rows (500 MHz) are printed and gate nothing. At 500 MHz the delay chain leaves no room, and the transfer, offset and ripple rows read nonsense there. Held settling, droop and power (1.34 mW) are met at tt.
+Project rows (signoff/ankjit.toml):
 
-The whole run took 49 minutes on eight cores. The decks cost about 3.7 CPU-minutes per simulated microsecond on the schematic, and the pump's bias start-up makes every deck spend its first 0.4 us before the first clock edge.
+| Row | Limit | tt | slow | fast | Met |
+|---|---|---|---|---|---|
+| powerup (cycles to a valid held output) | at most 30 | no figure | no figure | no figure | no |
+| pfd_reset_pulse | 100 to 250 ps | 184 | 236 | 153 | yes |
+| pfd_width_error | at most 1 ps | 0.44 | 0.51 | 0.56 | yes |
+| pfd timing windows, hold and fine latches | cycle timing | in window | in window | in window | yes |
+| pfd_zero_width (60 samples, tt) | sigma at most 1 ps | 1.40 | | | no |
+| pump_zero_charge | at most 2 ps | 2.84 | 16.6 | 7.30 | no |
+| pump_supply_charge | at most 20 ps/V | 11.3 | 67.8 | 28.6 | no |
+| pump_ontime_diff | at most 2 ps | 9.71 | 15.3 | 11.9 | no |
+| pump_updn_match | at most 1% | 1.46 | 2.01 | 2.97 | no |
+| pump_swing | at most 1% | 5.41 | 7.36 | 4.30 | no |
+| pump_up_ripple | at most 0.6% | 1.64 | 2.78 | 1.08 | no |
+| pump_memory | at most 0.2% | 0.207 | 0.118 | 0.130 | no |
+| pump_kick | at most 2 mV | 40.7 | 26.1 | 56.0 | no |
+| buffer_offset (60 samples, tt) | sigma at most 3.3 mV | 3.24 | | | yes |
+| buffer_power | at most 0.5 mW | 0.497 | | | yes |
+| buffer_ugb | at least 40 MHz | 54.1 | 57.4 | 47.1 | yes |
+| buffer_slew | at least 20 V/us | 29.9 | 25.6 | 34.6 | yes |
+| power_fine_range | at least 0.9 | 1.0 | | | yes |
+| sampler ron_reset (signoff/sampler.toml, extracted) | 265, 400, 190 ohm | 157 | 806 | 91 | no (slow) |
+
+The sampler passes DRC in both decks and LVS, with 192 fF of extracted wiring, and both planted faults (ref and meas swapped at the pfd, a missing via on the hold gate) are caught. Stretch rows (500 MHz) are printed and gate nothing: the delay chain leaves no room at 2 ns, so transfer, offset and ripple read nonsense there, while settle (0.50 mV), droop (0.15 mV) and power (1.49 mW) are met at tt.
+
+The run took 68.5 minutes of wall time and 503.6 CPU-minutes on eight cores. That is far over the 150 CPU-minutes that CI should take, and a two-core machine would not finish within CI's 120 minutes; it is listed in `signoff/pending` as `ci_time`. The decks use gear integration, because the trapezoidal rule rang on the pump's switched nodes (design note "Whole-circuit runs capped at a 10 ps step"), and each clock cycle of a whole-circuit deck costs about 2.8 s of CPU.
 
 ## Use
 
@@ -48,7 +69,7 @@ make check    # builds the decks, runs the unit tests and `signoff run` on every
 
 The project needs `signoff`, the sign-off command installed on the design machines. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints. `.ci/run` installs what it uses and calls `make check`.
 
-`make layout` draws the sampler into `build/layout/sampler.gds` with Magic, and `make layout-plot` renders `doc/sampler_layout.png` from it; `make signoff` draws it first. Other targets: `make decks` regenerates the whole-circuit decks from `benches/make_decks.py`, `make corners` runs every bench at the three corners, `make stretch` runs the 500 MHz rows at the slow and fast corners, and `make capture` holds skews beyond the range at the slow corner.
+`make layout` draws the sampler into `build/layout/sampler.gds` with Magic, and `make layout-plot` renders `doc/sampler_layout.png` from it; `make signoff` draws it first. Other targets: `make decks` regenerates the whole-circuit decks from `benches/make_decks.py`, `make corners` runs every bench at the three corners, `make stretch` runs the 500 MHz rows at the slow and fast corners, `make capture` holds skews beyond the range at every corner (capture range in the datasheet), and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (results in doc/crossings.rst).
 
 ## Layout of the project
 
