@@ -99,7 +99,11 @@ they need about 0.4 us after the rails come up. Until then the held output is
 not valid. In the power-up run (``powerup`` bench, clocks running from the
 middle of the supply ramp, one sample kept every 13 cycles) the held output
 was still moving 0.5 us after the ramp at every corner, so the run gave no
-cycle count, and at the typical corner the hold latch came up set. Firmware
+cycle count. At the end of the ramp the hold latch read set at the typical
+corner (1.80 V) and undecided at the slow corner (0.73 V), and the range latch
+read clear at every corner. In the same run the last kept sample moved by 3
+to 4 mV against the one before it at tt and fast, which we have not traced.
+Firmware
 must discard the samples of the first microsecond after power-up and release
 hold once before the first sample it keeps.
 
