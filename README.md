@@ -80,6 +80,6 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | signoff/ | the locked limits, the project's configuration and the pending list |
 | layout/ | Magic scripts that draw the blocks, and the script that renders the layout picture |
 | tests/ | unit tests of the figure script, recorded cases and planted faults |
-| doc/ | datasheet, design review, design failure notes |
+| doc/ | datasheet, design review, crossings record, design failure notes and the layout picture |
 
 Block details, pins and the cycle timing are in the Ankjit datasheet, under Pins and Operation.
