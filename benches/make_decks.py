@@ -123,7 +123,7 @@ XDUT ref meas hold fine vref iref vout vddd vdda 0 ankjit
 CADC vout 0 2p
 
 * Gear integration: the trapezoidal rule rang on the pump's switched nodes and
-* moved held values by up to 20 mV with the step size.
+* moved held values by up to 47 mV with the step size.
 .option method=gear
 """
 
