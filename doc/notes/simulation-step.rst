@@ -56,3 +56,37 @@ about 50% more CPU than the trapezoidal rule. Every whole-circuit figure
 recorded before this change (the pump notes' ``top`` and ``transfer`` tables
 among them) came from trapezoidal runs and can be off by tens of mV in the
 fine range.
+
+Solver and step trials for CI time
+----------------------------------
+
+The whole CI run took 503.6 CPU-minutes against about 150 (README). A profile
+of ``top`` at the typical corner (62 cycles after the 400 ns start, run alone
+with ``ngspice -b`` on a copy of the deck that ``signoff sim`` writes) spent
+73% of its time loading devices, at about 210 accepted time points and 3.6
+Newton iterations per clock cycle. The 400 ns start with the clocks off costs
+14 s of a run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - CPU against the decks' gear, 100 ps, sparse solver
+     - Held values
+   * - KLU solver
+     - 13% less on ``top`` (70 s against 81 s)
+     - ``transfer`` at tt, wide: 20 of 21 samples within 0.006 mV, one 0.34 mV
+   * - KLU, 200 ps cap
+     - 3% less than KLU at 100 ps on ``transfer``
+     - up to 3.5 mV off (the +60 ps sample)
+   * - trapezoidal, xmu 0.3 and 0.4, KLU
+     - 40% more on ``top``
+     - fine-range -40 ps sample 29 to 56 mV off
+   * - gear, 25 ps cap, KLU
+     - 2.4 times as much on ``top``
+     - within 1.05 mV of the 100 ps cap
+
+The decks that ``benches/make_decks.py`` writes now use KLU. ``top`` at the
+slow and fast corners gave the held values of the last CI run with it. The
+pump bench does not: with KLU it stopped at 5.05 ns on a time step too small
+at the typical corner, so it keeps the default solver.
