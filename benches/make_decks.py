@@ -9,6 +9,11 @@ START = 400e-9          # first ref edge; the pump bias lines settle in about 0.
 HOLD_CYCLES = 12        # one held sample covers 12 cycles (47 ns at 250 MHz)
 READ_EARLY = 0.2e-9     # read vout this long before the release edge
 MAX_STEP = 100e-12      # largest time step; the 10 ps print step would otherwise cap it
+# With ngspice's default truncation tolerance (trtol 7) a pump pulse's charge
+# came out up to 20 mV wrong. Decks that read the pump's charge use 2, within
+# 0.8 mV of 1; the hold, droop and power decks keep the default, and so do the
+# 500 MHz stretch runs, where the pfd's reset leaves no room for a pulse.
+TIGHT = ["if tc > 3e-9", "option trtol=2", "end"]
 POWERUP_START = 2e-9    # first ref edge of the power-up run, during the supply ramp
 
 # Clock, hold and fine waveforms are PWL sources whose times are expressions
@@ -133,8 +138,9 @@ def tran(cycles, start=START):
     return f".tran 10p {{{seconds(start)}+{cycles}*tclk}} 0 {seconds(MAX_STEP)}"
 
 
-def control(lines):
-    return ".control\nrun\n" + "\n".join(lines) + "\n.endc\n.end\n"
+def control(lines, tight=True):
+    setup = TIGHT if tight else []
+    return ".control\n" + "\n".join(setup + ["run"] + lines) + "\n.endc\n.end\n"
 
 
 # BENCHES
@@ -232,7 +238,7 @@ def kept_sample(title, length, reads):
         lines += [f"let t = opened + {seconds(delay)}",
                   f"meas tran {name} find v(vout) at=$&t",
                   f'echo "reading {name} $&{name}"']
-    return text + control(lines)
+    return text + control(lines, tight=False)
 
 
 def hold():
@@ -269,7 +275,7 @@ def power():
         'echo "reading v_vdda $&vddaavg"',
         'echo "reading v_finel $&finelatched"',
     ]
-    return text + control(lines)
+    return text + control(lines, tight=False)
 
 
 def capture():
@@ -293,7 +299,7 @@ def powerup():
     # Clocks run from the middle of the supply ramp at +100 ps, wide range, and
     # a sample is kept every HOLD_CYCLES + 1 cycles; each is read at the end of
     # its hold window.
-    cycles = 146
+    cycles = 220
     spacing = HOLD_CYCLES + 1
     samples = list(range(2, cycles - HOLD_CYCLES, spacing))
     skews = ["100e-12"] * cycles

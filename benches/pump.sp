@@ -195,7 +195,7 @@ cibnch ibnc_h vss 5f
 
 * Gear integration keeps the current of the ideal vx sources free of trapezoidal ringing, and
 * minbreak stops ngspice from stalling where source breakpoints lie close together.
-.option method=gear minbreak=1e-15
+.option method=gear minbreak=1e-15 trtol=1
 .tran 20e-12 {t0(1, 10) + 172e-9} 0 50e-12
 .save i(vvxn) i(vvxl) i(vvxh) v(ibp_n) v(ibpc_n) v(ibn_n) v(ibnc_n)
 
