@@ -192,3 +192,43 @@ This adds CPU time to CI, which was already over its budget (``ci_time`` in
 signoff/pending). Every figure of a pump row and of a whole-circuit row from
 before this change (the notes "Pump first cut", "Pump second cut" and the
 README's results of commit 42c5712) carries this error.
+
+What the residual is once the tolerance is tight
+------------------------------------------------
+
+With trtol 1 (tt) and trtol 2 (slow, ``signoff sim signoff/ankjit.toml
+transfer --corner slow``), the residual against the calibration line at
+±80% of range is a smooth bow, not a scatter between neighbouring skews.
+In ps, from the same runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - -200
+     - -100
+     - 0
+     - +60
+     - +100
+     - +200
+   * - wide, tt
+     - +1.3
+     - -1.4
+     - +3.3
+     - +10.6
+     - +9.4
+     - -9.4
+   * - wide, slow
+     - -13.4
+     - -2.0
+     - +1.0
+     - +9.9
+     - +10.0
+     - -9.5
+
+The negative side is nearly straight, and the positive side bends over:
+the up current falls as vx rises, which the pump bench reports as its swing
+figure (5.4% over 0.59 to 1.11 V at tt). At slow the -200 ps point also
+falls off, where vx reaches about 0.64 V. The fine range's residual is a bow
+of about 2.5 ps. This is the mechanism to work on for residual_wide and
+residual_fine, rather than the memory between cycles.
