@@ -226,9 +226,8 @@ In ps, from the same runs:
      - +10.0
      - -9.5
 
-The negative side is nearly straight, and the positive side bends over:
-the up current falls as vx rises, which the pump bench reports as its swing
-figure (5.4% over 0.59 to 1.11 V at tt). At slow the -200 ps point also
-falls off, where vx reaches about 0.64 V. The fine range's residual is a bow
-of about 2.5 ps. This is the mechanism to work on for residual_wide and
-residual_fine, rather than the memory between cycles.
+The negative side is nearly straight, and the positive side bends over as
+vx rises. At slow the -200 ps point also falls off, where vx reaches about
+0.64 V. The fine range's residual is a bow of about 2.5 ps. Which part of the
+pump bends the positive side is split in the note "Pump third attempt: bias
+diodes".
