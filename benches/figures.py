@@ -372,9 +372,32 @@ def pump(samples, readings):
     return figures
 
 
+def pump_dc(samples, readings):
+    """DC currents in A of pumps held on up or down, with vx swept over 0.59 to 1.11 V."""
+    figures = {}
+    for name, code in (("wide", "w"), ("fine", "f")):
+        mids = {}
+        swing = 0.0
+        for side in ("up", "dn"):
+            mid = need(readings, f"i_mid_{side}{code}", "reading")
+            high = need(readings, f"i_max_{side}{code}", "reading")
+            low = need(readings, f"i_min_{side}{code}", "reading")
+            if mid <= 0:
+                raise FigureError(f"{name} range: {side} current has the wrong sign")
+            if not low <= mid <= high:
+                raise FigureError(f"{name} range: {side} current at vref outside its sweep")
+            mids[side] = mid
+            swing = max(swing, high / mid - 1, 1 - low / mid)
+        figures[f"dc_match_{name}_pct"] = abs(mids["up"] - mids["dn"]) / ((mids["up"] + mids["dn"]) / 2) * 100
+        figures[f"dc_swing_{name}_pct"] = swing * 100
+    for stem in ("dc_match", "dc_swing"):
+        figures[f"{stem}_pct"] = max(figures[f"{stem}_{name}_pct"] for name in ("wide", "fine"))
+    return figures
+
+
 BENCHES = {"transfer": transfer, "top": top, "offset": offset, "ripple": ripple,
            "hold": hold, "droop": droop, "power": power, "powerup": powerup, "sampler": sampler,
-           "pfd": pfd, "pfd_match": pfd_match, "pump": pump}
+           "pfd": pfd, "pfd_match": pfd_match, "pump": pump, "pump_dc": pump_dc}
 
 
 def figures_for(bench, text):

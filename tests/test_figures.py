@@ -513,3 +513,43 @@ def test_pfd_match_missing_or_garbled():
         figures.figures_for("pfd_match", log_of([("up", 5e-12, 150e-12), ("dn", 5e-12, 150e-12)]))
     with pytest.raises(figures.FigureError):
         figures.figures_for("pfd_match", "sample up 0 1.5e-10\nsample dn 0 1.5e-1O\n")
+
+
+def pump_dc_readings(up=0.7e-3, down=0.7e-3, fine=4.0, swing=0.0):
+    readings = []
+    for code, scale in (("w", 1.0), ("f", fine)):
+        for side, mid in (("up", up), ("dn", down)):
+            readings += [(f"i_mid_{side}{code}", mid * scale),
+                         (f"i_max_{side}{code}", mid * scale * (1 + swing / 2)),
+                         (f"i_min_{side}{code}", mid * scale * (1 - swing / 2))]
+    return readings
+
+
+def test_pump_dc_ideal_and_known():
+    result = figures.figures_for("pump_dc", log_of([], pump_dc_readings()))
+    assert result["dc_match_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert result["dc_swing_pct"] == pytest.approx(0.0, abs=1e-9)
+    result = figures.figures_for("pump_dc", log_of([], pump_dc_readings(down=0.693e-3, swing=0.04)))
+    assert result["dc_match_pct"] == pytest.approx(100 * 0.007 / 0.6965)
+    assert result["dc_swing_pct"] == pytest.approx(2.0)
+
+
+def test_pump_dc_worst_range_in_both_orders():
+    def scaled(wide, fine):
+        readings = dict(pump_dc_readings())
+        for code, factor in (("w", wide), ("f", fine)):
+            for stem in ("mid", "max", "min"):
+                readings[f"i_{stem}_dn{code}"] *= factor
+        return figures.figures_for("pump_dc", log_of([], readings.items()))["dc_match_pct"]
+    assert scaled(0.99, 0.98) == pytest.approx(scaled(0.98, 0.99)) == pytest.approx(200 * 0.02 / 1.98)
+
+
+def test_pump_dc_refuses_bad_logs():
+    readings = pump_dc_readings()
+    with pytest.raises(figures.FigureError):
+        figures.figures_for("pump_dc", log_of([], [r for r in readings if r[0] != "i_mid_dnf"]))
+    flipped = [(name, -value) if name.endswith("dnw") else (name, value) for name, value in readings]
+    with pytest.raises(figures.FigureError):
+        figures.figures_for("pump_dc", log_of([], flipped))
+    with pytest.raises(figures.FigureError):
+        figures.figures_for("pump_dc", log_of([], readings) + "\nreading i_max_upw")
