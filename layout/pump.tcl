@@ -1,0 +1,613 @@
+if {![info exists cell]} { set cell pump }
+cellname create $cell
+load $cell
+snap internal
+units microns
+
+# BIAS DIODE AND BYPASS SIZES
+# w, l and fingers as in spice/pump.spice, rounded to the 5 nm grid
+set pdsrc {2 0.25}
+set pdswi {1.22 0.18}
+set pdcas {0.92 0.35}
+set pdcasb {1.5 1.4}
+set ndsrc {1.25 0.5}
+set ndswi {0.42 0.21}
+set ndcas {0.43 0.25}
+set ndcasb {1 3}
+set pcbias {24 20}
+set pccas {20 20}
+set ncbias {24 20}
+set nccas {20 10}
+
+# HELPERS
+proc um {value} { return [format %.3f $value] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Strips are 0.23 um wide on a 0.48 um pitch at the least, so via1 pads are
+# drawn narrow across the strip and long along it.
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# The kit's via helpers read the box in internal units.
+array set cut {via2 0.28 via3 0.32}
+proc via {kind x y} {
+    set half [expr {$::cut($kind) / 2.0}]
+    box [um [expr {$x - $half}]] [um [expr {$y - $half}]] [um [expr {$x + $half}]] [um [expr {$y + $half}]]
+    units internal
+    sky130::${kind}_draw
+    units microns
+}
+
+# Metal3 and metal4 pads that a stack passes through, or ends on when asked,
+# are drawn at their minimum area.
+proc stack {x y from to {end 0}} {
+    for {set level $from} {$level < $to} {incr level} {
+        if {$level == 1} { via1 $x $y } else { via via$level $x $y }
+        if {$level >= 2 && ($end || $level + 1 < $to)} {
+            rect metal[expr {$level + 1}] [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+        }
+    }
+}
+
+proc pin {name layer x y use} {
+    box [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+    port make
+    port use $use
+}
+
+# DEVICES
+# A device is made once by the kit's generator and placed by its centre. Its
+# ring half-sizes come from the generated cell's FIXED_BBOX, and the strip
+# pitch and gate pad offsets are the generator's for these sizes.
+proc fet {kind type w l nf args} {
+    units internal
+    set name [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf $nf {*}$args]
+    units microns
+    set bbox [cellname property $name FIXED_BBOX]
+    set ::kind($kind) [dict create name $name w $w l $l nf $nf \
+        hx [lindex $bbox 2] hy [lindex $bbox 3] \
+        pitch [expr {max($l, 0.19) + 0.29}] \
+        gap [expr {[string match p* $type] ? 0.205 : 0.16}] \
+        pad [expr {max(0.145, ($l - 0.04) / 2.0)}]]
+}
+
+proc put {id kind x y} {
+    set ::dev($id) $::kind($kind)
+    box 0 0 0 0
+    getcell [d $id name] child 0 0 parent [um $x] [um $y]
+    dict set ::dev($id) x $x
+    dict set ::dev($id) y $y
+}
+
+proc k {kind key} { return [dict get $::kind($kind) $key] }
+
+proc d {id key} { return [dict get $::dev($id) $key] }
+proc sx {id k} { return [expr {[d $id x] + ($k - [d $id nf] / 2.0) * [d $id pitch]}] }
+proc fx {id f} { return [expr {[sx $id $f] + [d $id pitch] / 2.0}] }
+proc top {id} { return [expr {[d $id y] + [d $id hy]}] }
+proc bottom {id} { return [expr {[d $id y] - [d $id hy]}] }
+
+# centre of the gate pads on one side
+proc pad_y {id side} {
+    set offset [expr {[d $id w] / 2.0 + [d $id gap] + 0.115}]
+    return [expr {$side eq "t" ? [d $id y] + $offset : [d $id y] - $offset}]
+}
+
+# bar of one side: inner and outer edge
+proc bar {id side} {
+    set inner [expr {[d $id w] / 2.0 + 0.8}]
+    set outer [expr {max([d $id w] / 2.0 + 1.1, [d $id hy] + 0.2)}]
+    if {$side eq "t"} { return [list [expr {[d $id y] + $inner}] [expr {[d $id y] + $outer}]] }
+    return [list [expr {[d $id y] - $inner}] [expr {[d $id y] - $outer}]]
+}
+
+# Strips go up (t) or down (b) on metal2 to a bar beyond the gate pads. A bar
+# listed in tie also takes via1 onto the ring's metal1 side.
+proc comb {id dirs {tie {}}} {
+    set y [d $id y]
+    foreach side {t b} {
+        set xs {}
+        for {set k 0} {$k <= [d $id nf]} {incr k} {
+            if {[string index $dirs $k] ne $side} continue
+            set x [sx $id $k]
+            lappend xs $x
+            via1 $x $y
+            lassign [bar $id $side] inner outer
+            rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $outer
+        }
+        if {$xs eq {}} continue
+        lassign [bar $id $side] inner outer
+        set left [expr {[lindex $xs 0] - 0.13}]
+        set right [expr {[lindex $xs end] + 0.13}]
+        rect metal2 $left $inner $right $outer
+        dict set ::dev($id) $side [list $left $right $inner $outer]
+        if {[lsearch $tie $side] >= 0} {
+            set ring [expr {$side eq "t" ? [top $id] : [bottom $id]}]
+            foreach x $xs { via1 $x $ring }
+        }
+    }
+}
+
+# Gate strap over the pads of the listed fingers on one side, taken to metal3
+# at x. The strap runs between the strip ends and the bar.
+proc gate {id side fingers {x {}}} {
+    set y [pad_y $id $side]
+    set pad [d $id pad]
+    set left [expr {[fx $id [lindex $fingers 0]] - $pad}]
+    set right [expr {[fx $id [lindex $fingers end]] + $pad}]
+    if {$x ne ""} {
+        set left [expr {min($left, $x - 0.16)}]
+        set right [expr {max($right, $x + 0.16)}]
+    }
+    rect metal1 $left [expr {$y - 0.115}] $right [expr {$y + 0.115}]
+    if {$x ne ""} { stack $x $y 1 3 }
+    return $y
+}
+
+# Lone gate pads of a one-finger device are widened to the metal1 minimum area.
+proc pads {args} {
+    foreach id $args {
+        set x [fx $id 0]
+        foreach side {t b} {
+            set y [pad_y $id $side]
+            rect metal1 [expr {$x - 0.185}] [expr {$y - 0.115}] [expr {$x + 0.185}] [expr {$y + 0.115}]
+        }
+    }
+}
+
+# A dummy finger's pad joins the outer strip next to it.
+proc dummy {id f side} {
+    set y [pad_y $id $side]
+    set pad [d $id pad]
+    set outer [expr {$f == 0 ? 0 : [d $id nf]}]
+    set xs [sx $id $outer]
+    set xp [fx $id $f]
+    rect metal1 [expr {min($xs - 0.115, $xp - $pad)}] [expr {$y - 0.115}] [expr {max($xs + 0.115, $xp + $pad)}] [expr {$y + 0.115}]
+    set end [expr {[d $id y] + ($side eq "t" ? 1 : -1) * ([d $id w] / 2.0 - 0.05)}]
+    rect metal1 [expr {$xs - 0.115}] $end [expr {$xs + 0.115}] $y
+}
+
+# Strips alternate from the generator's first drain, with optional outer
+# dummies whose strips take the source side.
+proc alternate {nf first second {dummies 0}} {
+    set dirs ""
+    for {set k 0} {$k <= $nf} {incr k} {
+        if {$dummies && ($k == 0 || $k == $nf)} {
+            append dirs $second
+        } else {
+            append dirs [expr {$k % 2 ? $second : $first}]
+        }
+    }
+    return $dirs
+}
+
+proc fingers {from to {step 1}} {
+    set list {}
+    for {set f $from} {$f <= $to} {incr f $step} { lappend list $f }
+    return $list
+}
+
+# ring sides joined on metal1 between two rows
+proc ring_join {upper lower} {
+    set half [expr {min([d $upper hx], [d $lower hx]) - 0.025}]
+    set x [d $upper x]
+    rect metal1 [expr {$x - $half}] [expr {[bottom $upper] + 0.115}] [expr {$x + $half}] [expr {[top $lower] - 0.115}]
+}
+
+proc well_join {upper lower} {
+    set half [expr {min([d $upper hx], [d $lower hx]) + 0.265}]
+    set x [d $upper x]
+    rect nwell [expr {$x - $half}] [bottom $upper] [expr {$x + $half}] [top $lower]
+}
+
+# metal2 between the facing bars of two rows
+proc bar_join {upper lower} {
+    lassign [d $upper b] l1 r1 i1 o1
+    lassign [d $lower t] l2 r2 i2 o2
+    rect metal2 [expr {max($l1, $l2)}] $o2 [expr {min($r1, $r2)}] $o1
+}
+
+# inverter-style column: P on the lower rail, N under the upper one
+proc column_join {lower upper x} {
+    lassign [d $lower t] l1 r1 i1 o1
+    lassign [d $upper b] l2 r2 i2 o2
+    rect metal2 [expr {$x - 0.13}] $i1 [expr {$x + 0.13}] $i2
+}
+
+# gate pad of a one-finger device jogged right to a via stack at height y
+proc gate_jog {id side y to {reach 1.1}} {
+    set x [fx $id 0]
+    set yp [pad_y $id $side]
+    set xv [expr {$x + $reach}]
+    set sense [expr {$reach > 0 ? 1 : -1}]
+    rect metal1 [expr {$x - 0.145}] [expr {min($y, $yp) - 0.115}] [expr {$x + 0.145}] [expr {max($y, $yp) + 0.115}]
+    rect metal1 [expr {$x - 0.145 * $sense}] [expr {$y - 0.13}] [expr {$xv + 0.16 * $sense}] [expr {$y + 0.13}]
+    stack $xv $y 1 $to 1
+    return $xv
+}
+
+# gate joined from the lower device's top pad to the upper device's bottom pad
+proc gate_column {lower upper y to} {
+    set x [fx $lower 0]
+    rect metal1 [expr {$x - 0.145}] [expr {[pad_y $lower t] - 0.115}] [expr {$x + 0.145}] [expr {[pad_y $upper b] + 0.115}]
+    return [gate_jog $lower t $y $to]
+}
+
+# DEVICE KINDS
+# stack of a leg
+fet psrc pfet_01v8 2 0.25 38 viagt 100 viagb 100
+fet pswi pfet_01v8 2 0.18 22 viagt 100 viagb 100
+fet pcas pfet_01v8_lvt 1.5 0.35 22 viagt 100 viagb 100
+fet ncas nfet_01v8_lvt 0.7 0.25 22 viagt 100 viagb 100
+fet nswi nfet_01v8 0.5 0.15 22 viagt 100 viagb 100
+fet nsrc nfet_01v8 1.25 0.5 38 viagt 100 viagb 100
+
+# up drive, P on the lower rail and N under the upper one
+fet nandp pfet_01v8 1.5 0.15 1 viagb 100
+fet upinv1p pfet_01v8 6 0.15 1 viagb 100
+fet upinv2p pfet_01v8 12 0.15 1 viagb 100
+fet kickp pfet_01v8 9.17 0.5 1 viagb 100
+fet clamppfet pfet_01v8_lvt 2 0.35 1 viagb 100
+fet nandn nfet_01v8 1.5 0.15 1 viagt 100
+fet upinv1n nfet_01v8 3 0.15 1 viagt 100
+fet upinv2n nfet_01v8 6 0.15 1 viagt 100
+fet clampnfet nfet_01v8_lvt 1 0.15 1 viagt 100
+
+# down drive, N on the upper rail and P on the lower one
+fet norn nfet_01v8 1.3 0.15 1 viagt 100
+fet dninv1n nfet_01v8 1.75 0.15 1 viagt 100
+fet dninv2n nfet_01v8 2.75 0.15 1 viagt 100
+fet kickn nfet_01v8 5 1 1 viagt 100
+fet norp pfet_01v8 4.5 0.15 1 viagb 100
+fet dninv1p pfet_01v8 3.2 0.15 1 viagb 100
+fet dninv2p pfet_01v8 5 0.15 1 viagb 100
+
+# ROWS
+# Rings of a stack are 1.2 um apart, centre to centre. vx runs in the band of
+# 2 x 3 um between the P and N stacks.
+set ring_gap 1.2
+set band 3.0
+set yC [expr {$band + [k pcas hy]}]
+set yB [expr {$yC + [k pcas hy] + $ring_gap + [k pswi hy]}]
+set yA [expr {$yB + [k pswi hy] + $ring_gap + [k psrc hy]}]
+set yD [expr {-$band - [k ncas hy]}]
+set yE [expr {$yD - [k ncas hy] - $ring_gap - [k nswi hy]}]
+set yF [expr {$yE - [k nswi hy] - $ring_gap - [k nsrc hy]}]
+
+# Driver blocks start 1 um from the outer rings of the stack, so that their
+# bars clear the source rows' bars. P and N rings are 1.6 um apart in the
+# tallest column.
+set vdd_up [expr {$yA + [k psrc hy] + 1.0}]
+set vss_up [expr {$vdd_up + 2 * [k upinv2p hy] + 1.6 + 2 * [k upinv2n hy]}]
+set vss_dn [expr {$yF - [k nsrc hy] - 1.0}]
+set vdd_dn [expr {$vss_dn - 2 * [k dninv2p hy] - 1.6 - 2 * [k dninv2n hy]}]
+
+# heights of the nets that cross the driver columns
+set y_upn [expr {$vdd_up + 9.5}]
+set y_up [expr {$vdd_up + 11.0}]
+set y_en [expr {$vdd_up + 12.0}]
+set y_pgate [expr {$vdd_up + 2 * [k upinv2p hy] + 0.35}]
+set y_upd [expr {$y_pgate + 0.9}]
+set y_clampn_up [expr {$vdd_up + 8.0}]
+set y_clampp_up [expr {$vdd_up + 12.5}]
+set y_dnb [expr {$vdd_dn + 6.2}]
+set y_ngate [expr {$vdd_dn + 6.8}]
+set y_dnor [expr {$vdd_dn + 7.0}]
+set y_dnd [expr {$vdd_dn + 7.8}]
+set y_enb [expr {$vdd_dn + 8.6}]
+set y_nmid [expr {$vdd_dn + 8.2}]
+set y_clampn_dn [expr {$vdd_dn + 5.0}]
+set y_clampp_dn [expr {$vdd_dn + 9.9}]
+set half_leg 15.8
+
+# LEG
+# One leg centred on x. Returns nothing; every net that leaves the leg ends on
+# a metal3 pad or line named in the comments below.
+proc leg {n x} {
+    global yA yB yC yD yE yF vdd_up vss_up vss_dn vdd_dn
+    global y_upn y_up y_en y_pgate y_upd y_clampn_up y_clampp_up
+    global y_dnb y_ngate y_dnor y_dnd y_enb y_nmid y_clampn_dn y_clampp_dn half_leg
+
+    # current path
+    put $n.psrc psrc $x $yA
+    put $n.pswi pswi $x $yB
+    put $n.pcas pcas $x $yC
+    put $n.ncas ncas $x $yD
+    put $n.nswi nswi $x $yE
+    put $n.nsrc nsrc $x $yF
+
+    # Source rows carry one dummy finger at each end, with its gate on the rail.
+    comb $n.psrc [alternate 38 b t 1] t
+    comb $n.pswi [alternate 22 b t]
+    comb $n.pcas [alternate 22 b t]
+    comb $n.ncas [alternate 22 t b]
+    comb $n.nswi [alternate 22 t b]
+    comb $n.nsrc [alternate 38 t b 1] b
+    dummy $n.psrc 0 b
+    dummy $n.psrc 37 t
+    dummy $n.nsrc 0 b
+    dummy $n.nsrc 37 b
+
+    foreach {upper lower} {psrc pswi pswi pcas ncas nswi nswi nsrc} {
+        ring_join $n.$upper $n.$lower
+        bar_join $n.$upper $n.$lower
+    }
+    well_join $n.psrc $n.pswi
+    well_join $n.pswi $n.pcas
+
+    # gates: ibp, pgate and ibpc above vx, ibnc, ngate and ibn below
+    set yt [gate $n.psrc t [fingers 1 35 2] [sx $n.psrc 34]]
+    set yb [gate $n.psrc b [fingers 2 36 2] [sx $n.psrc 35]]
+    rect metal3 [expr {[sx $n.psrc 34] - 0.19}] $yb [expr {[sx $n.psrc 35] + 0.19}] $yt
+    set yt [gate $n.pswi t [fingers 1 21 2] [sx $n.pswi 20]]
+    set yb [gate $n.pswi b [fingers 0 20 2] [sx $n.pswi 21]]
+    rect metal3 [expr {[sx $n.pswi 20] - 0.19}] $yb [expr {[sx $n.pswi 21] + 0.19}] $yt
+    set yt [gate $n.pcas t [fingers 0 21] [sx $n.pcas 20]]
+    gate $n.pcas b [fingers 0 21]
+    rect metal3 [expr {[sx $n.pcas 20] - 0.19}] $yC [expr {[sx $n.pcas 20] + 0.19}] $yt
+    set yt [gate $n.ncas t [fingers 1 21 2] [sx $n.ncas 21]]
+    set yb [gate $n.ncas b [fingers 0 20 2] [sx $n.ncas 20]]
+    rect metal3 [expr {[sx $n.ncas 20] - 0.19}] $yb [expr {[sx $n.ncas 21] + 0.19}] $yt
+    set yt [gate $n.nswi t [fingers 1 21 2] [sx $n.nswi 21]]
+    set yb [gate $n.nswi b [fingers 0 20 2] [sx $n.nswi 20]]
+    rect metal3 [expr {[sx $n.nswi 20] - 0.19}] $yb [expr {[sx $n.nswi 21] + 0.19}] $yt
+    set yb [gate $n.nsrc b [fingers 1 36] [sx $n.nsrc 20]]
+    rect metal3 [expr {[sx $n.nsrc 20] - 0.19}] $yb [expr {[sx $n.nsrc 20] + 0.19}] $yF
+
+    # vx: the P and N cascode drains meet on metal2 and rise to a metal3 bar
+    lassign [d $n.pcas b] l1 r1 i1 o1
+    lassign [d $n.ncas t] l2 r2 i2 o2
+    set left [expr {min($l1, $l2)}]
+    set right [expr {max($r1, $r2)}]
+    rect metal2 $left $o2 $right $o1
+    for {set xv [expr {$left + 0.5}]} {$xv < $right - 0.4} {set xv [expr {$xv + 1.0}]} {
+        via via2 $xv 0
+    }
+    rect metal3 [expr {$x - $half_leg}] -0.3 [expr {$x + $half_leg}] 0.3
+
+    # bias lines run through every leg
+    foreach y [list $yA $yC $yD $yF] {
+        rect metal3 [expr {$x - $half_leg}] [expr {$y - 0.165}] [expr {$x + $half_leg}] [expr {$y + 0.165}]
+    }
+
+    # UP DRIVE
+    set c0 [expr {$x - 13.0}]
+    set c1 [expr {$x - 8.4}]
+    set c2 [expr {$x - 4.8}]
+    set c3 [expr {$x - 1.2}]
+    set c4 [expr {$x + 2.4}]
+    set c5 [expr {$x + 6.4}]
+    foreach {id kind column} {clampp clamppfet 0 p1 nandp 1 p2 nandp 2 p3 upinv1p 3 p4 upinv2p 4 kp kickp 5} {
+        put $n.$id $kind [set c$column] [expr {$vdd_up + [k $kind hy]}]
+    }
+    foreach {id kind column} {clampn clampnfet 0 n1 nandn 1 n2 nandn 2 n3 upinv1n 3 n4 upinv2n 4} {
+        put $n.$id $kind [set c$column] [expr {$vss_up - [k $kind hy]}]
+    }
+    comb $n.clampp tb
+    comb $n.clampn bt
+    comb $n.p1 tb b
+    comb $n.n1 bt
+    comb $n.p2 tb b
+    comb $n.n2 tb t
+    comb $n.p3 tb b
+    comb $n.n3 bt t
+    comb $n.p4 tb b
+    comb $n.n4 bt t
+    comb $n.kp tt
+    column_join $n.p1 $n.n1 [sx $n.p1 0]
+    column_join $n.p3 $n.n3 [sx $n.p3 0]
+    column_join $n.p4 $n.n4 [sx $n.p4 0]
+    column_join $n.clampp $n.clampn [sx $n.clampp 0]
+
+    # up and en
+    set xu [gate_column $n.p1 $n.n1 $y_up 3]
+    set xe [gate_column $n.p2 $n.n2 $y_en 3]
+    dict set ::leg($n) up [list $xu $y_up]
+    dict set ::leg($n) en [list $xe $y_en]
+
+    # upn: both NAND drains to the first inverter
+    set xg [gate_column $n.p3 $n.n3 $y_upn 3]
+    via via2 [sx $n.p1 0] $y_upn
+    lassign [d $n.p2 t] l r i o
+    rect metal2 [expr {[sx $n.p2 0] - 0.13}] $i [expr {[sx $n.p2 0] + 0.13}] [expr {$y_upn + 0.19}]
+    via via2 [sx $n.p2 0] $y_upn
+    rect metal3 [expr {[sx $n.p1 0] - 0.19}] [expr {$y_upn - 0.165}] $xg [expr {$y_upn + 0.165}]
+
+    # ups: the NAND's series node
+    lassign [d $n.n1 t] l r i o
+    set y1 [expr {($i + $o) / 2.0}]
+    via via2 [sx $n.n1 1] $y1
+    lassign [d $n.n2 b] l r i o
+    set y2 [expr {($i + $o) / 2.0}]
+    via via2 [sx $n.n2 1] $y2
+    rect metal3 [expr {[sx $n.n1 1] - 0.19}] [expr {$y1 - 0.165}] [expr {[sx $n.n2 1] + 0.19}] [expr {$y1 + 0.165}]
+    rect metal3 [expr {[sx $n.n2 1] - 0.19}] $y2 [expr {[sx $n.n2 1] + 0.19}] $y1
+
+    # upd: first inverter to the second and to the kick dummy
+    set xg [gate_column $n.p4 $n.n4 $y_upd 3]
+    via via2 [sx $n.p3 0] $y_upd
+    lassign [d $n.kp t] l r i o
+    rect metal2 $l $i $r [expr {$y_upd + 0.19}]
+    via via2 [sx $n.kp 0] $y_upd
+    rect metal3 [expr {[sx $n.p3 0] - 0.19}] [expr {$y_upd - 0.165}] [expr {[sx $n.kp 0] + 0.19}] [expr {$y_upd + 0.165}]
+
+    # The kick dummy's gate drops to the ibp line on metal3.
+    set yk [pad_y $n.kp b]
+    set pad [d $n.kp pad]
+    set xk [fx $n.kp 0]
+    rect metal1 [expr {$xk - $pad}] [expr {$yk - 0.115}] [expr {$xk + $pad}] [expr {$yk + 0.115}]
+    stack $xk $yk 1 3
+    rect metal3 [expr {$xk - 0.19}] $yA [expr {$xk + 0.19}] $yk
+
+    # pgate: second inverter down to the switch on metal4
+    set xp [sx $n.p4 0]
+    stack $xp $y_pgate 2 4
+    rect metal4 [expr {$xp - 0.2}] $yB [expr {$xp + 0.2}] $y_pgate
+    via via3 $xp $yB
+    rect metal3 [expr {$xp - 0.19}] [expr {$yB - 0.165}] [expr {[sx $n.pswi 21] + 0.19}] [expr {$yB + 0.165}]
+
+    # clamps of pmid: gates and vref
+    set xcn [gate_jog $n.clampp t $y_clampn_up 3 1.5]
+    set xcp [gate_jog $n.clampn b $y_clampp_up 3 -1.3]
+    dict set ::leg($n) clampn_up [list $xcn $y_clampn_up]
+    dict set ::leg($n) clampp_up [list $xcp $y_clampp_up]
+    set xr [expr {[sx $n.clampp 1] + 0.36}]
+    lassign [d $n.clampp b] l r i o
+    set y1 [expr {($i + $o) / 2.0}]
+    rect metal2 $l [expr {min($i, $o) - 0.05}] [expr {$xr + 0.14}] [expr {max($i, $o) + 0.05}]
+    via via2 $xr $y1
+    lassign [d $n.clampn t] l r i o
+    set y2 [expr {($i + $o) / 2.0}]
+    rect metal2 $l [expr {min($i, $o) - 0.05}] [expr {$xr + 0.14}] [expr {max($i, $o) + 0.05}]
+    via via2 $xr $y2
+    rect metal3 [expr {$xr - 0.19}] $y1 [expr {$xr + 0.19}] $y2
+    dict set ::leg($n) vref_up [list $xr $y2]
+
+    # pmid from between the switch and the cascode up to the clamps
+    lassign [d $n.pswi b] l r i o
+    set xm [sx $n.clampp 0]
+    rect metal2 [expr {$xm - 0.13}] $o [expr {$l + 0.3}] [expr {$o + 0.3}]
+    lassign [d $n.clampp t] l r i o2
+    rect metal2 [expr {$xm - 0.13}] $o [expr {$xm + 0.13}] $i
+    # DOWN DRIVE
+    foreach {id kind column} {cnn clampnfet 0 m1 norn 1 m2 norn 2 m3 dninv1n 3 m4 dninv2n 4 kn kickn 5} {
+        put $n.$id $kind [set c$column] [expr {$vss_dn - [k $kind hy]}]
+    }
+    foreach {id kind column} {cnp clamppfet 0 q1 norp 1 q2 norp 2 q3 dninv1p 3 q4 dninv2p 4} {
+        put $n.$id $kind [set c$column] [expr {$vdd_dn + [k $kind hy]}]
+    }
+    comb $n.cnn bt
+    comb $n.cnp tb
+    comb $n.m1 bt t
+    comb $n.q1 tb
+    comb $n.m2 bt t
+    comb $n.q2 tb b
+    comb $n.m3 bt t
+    comb $n.q3 tb b
+    comb $n.m4 bt t
+    comb $n.q4 tb b
+    comb $n.kn bb
+    column_join $n.q1 $n.m1 [sx $n.q1 0]
+    column_join $n.q3 $n.m3 [sx $n.q3 0]
+    column_join $n.q4 $n.m4 [sx $n.q4 0]
+    column_join $n.cnp $n.cnn [sx $n.cnp 0]
+
+    # dnb and enb
+    set xd [gate_column $n.q1 $n.m1 $y_dnb 3]
+    set xe [gate_column $n.q2 $n.m2 $y_enb 3]
+    dict set ::leg($n) dnb [list $xd $y_dnb]
+    dict set ::leg($n) enb [list $xe $y_enb]
+
+    # dtop: the NOR's series node
+    lassign [d $n.q1 b] l r i o
+    set y1 [expr {($i + $o) / 2.0}]
+    via via2 [sx $n.q1 1] $y1
+    lassign [d $n.q2 t] l r i o
+    set y2 [expr {($i + $o) / 2.0}]
+    via via2 [sx $n.q2 0] $y2
+    rect metal3 [expr {[sx $n.q1 1] - 0.19}] [expr {$y1 - 0.165}] [expr {[sx $n.q2 0] + 0.19}] [expr {$y1 + 0.165}]
+    rect metal3 [expr {[sx $n.q2 0] - 0.19}] $y1 [expr {[sx $n.q2 0] + 0.19}] $y2
+
+    # dnor: both NOR drains to the first inverter
+    set xg [gate_column $n.q3 $n.m3 $y_dnor 3]
+    via via2 [sx $n.q1 0] $y_dnor
+    lassign [d $n.m2 b] l r i o
+    rect metal2 [expr {[sx $n.m2 0] - 0.13}] [expr {$y_dnor - 0.19}] [expr {[sx $n.m2 0] + 0.13}] $i
+    via via2 [sx $n.m2 0] $y_dnor
+    rect metal3 [expr {[sx $n.q1 0] - 0.19}] [expr {$y_dnor - 0.165}] $xg [expr {$y_dnor + 0.165}]
+
+    # dnd: first inverter to the second and to the kick dummy
+    set xg [gate_column $n.q4 $n.m4 $y_dnd 3]
+    via via2 [sx $n.q3 0] $y_dnd
+    via via2 [sx $n.kn 0] $y_dnd
+    rect metal3 [expr {[sx $n.q3 0] - 0.19}] [expr {$y_dnd - 0.165}] [expr {[sx $n.kn 0] + 0.19}] [expr {$y_dnd + 0.165}]
+
+    # The kick dummy's gate rises to the ibn line on metal3.
+    set yk [pad_y $n.kn t]
+    set pad [d $n.kn pad]
+    set xk [fx $n.kn 0]
+    rect metal1 [expr {$xk - $pad}] [expr {$yk - 0.115}] [expr {$xk + $pad}] [expr {$yk + 0.115}]
+    stack $xk $yk 1 3
+    rect metal3 [expr {$xk - 0.19}] $yk [expr {$xk + 0.19}] $yF
+
+    # ngate: second inverter up to the switch on metal4
+    set xp [sx $n.q4 0]
+    stack $xp $y_ngate 2 4
+    rect metal4 [expr {$xp - 0.2}] $y_ngate [expr {$xp + 0.2}] $yE
+    via via3 $xp $yE
+    rect metal3 [expr {$xp - 0.19}] [expr {$yE - 0.165}] [expr {[sx $n.nswi 21] + 0.19}] [expr {$yE + 0.165}]
+
+    # clamps of nmid: gates and vref
+    set xcp [gate_jog $n.cnn b $y_clampp_dn 3 -1.3]
+    set xcn [gate_jog $n.cnp t $y_clampn_dn 3 1.5]
+    dict set ::leg($n) clampp_dn [list $xcp $y_clampp_dn]
+    dict set ::leg($n) clampn_dn [list $xcn $y_clampn_dn]
+    set xr [expr {[sx $n.cnp 1] + 0.36}]
+    lassign [d $n.cnn t] l r i o
+    set y1 [expr {($i + $o) / 2.0}]
+    rect metal2 $l [expr {min($i, $o) - 0.05}] [expr {$xr + 0.14}] [expr {max($i, $o) + 0.05}]
+    via via2 $xr $y1
+    lassign [d $n.cnp b] l r i o
+    set y2 [expr {($i + $o) / 2.0}]
+    rect metal2 $l [expr {min($i, $o) - 0.05}] [expr {$xr + 0.14}] [expr {max($i, $o) + 0.05}]
+    via via2 $xr $y2
+    rect metal3 [expr {$xr - 0.19}] $y2 [expr {$xr + 0.19}] $y1
+    dict set ::leg($n) vref_dn [list $xr $y2]
+
+    # nmid crosses the source row on metal4 to the clamps
+    lassign [d $n.ncas b] l r i o
+    set xm [expr {$l + 0.3}]
+    stack $xm $o 2 4
+    set xc [sx $n.cnp 0]
+    rect metal4 [expr {$xm - 0.25}] [expr {$y_nmid - 0.25}] [expr {$xm + 0.25}] $o
+    rect metal4 [expr {$xc - 0.25}] [expr {$y_nmid - 0.25}] [expr {$xm + 0.25}] [expr {$y_nmid + 0.25}]
+    stack $xc $y_nmid 2 4
+
+    # wells and rails
+    set left [expr {$c0 - 1.3}]
+    rect nwell $left [expr {[top $n.psrc] - 0.265}] [expr {$c5 + 1.3}] [expr {$vdd_up + 2 * [k upinv2p hy] + 0.265}]
+    rect nwell $left [expr {$vdd_dn - 0.265}] [expr {$c4 + 1.2}] [expr {$vdd_dn + 2 * [k dninv2p hy] + 0.265}]
+    foreach y [list $vss_up $vdd_dn] {
+        rect metal1 [expr {$x - $half_leg}] [expr {$y - 0.115}] [expr {$x + $half_leg}] [expr {$y + 0.115}]
+    }
+    rect metal1 [expr {$x - $half_leg}] [expr {[top $n.psrc] - 0.115}] [expr {$x + $half_leg}] [expr {$vdd_up + 0.115}]
+    rect metal1 [expr {$x - $half_leg}] [expr {[bottom $n.nsrc] + 0.115}] [expr {$x + $half_leg}] [expr {$vss_dn - 0.115}]
+    pads $n.clampp $n.clampn $n.p1 $n.n1 $n.p2 $n.n2 $n.p3 $n.n3 $n.p4 $n.n4
+    pads $n.cnn $n.cnp $n.m1 $n.q1 $n.m2 $n.q2 $n.m3 $n.q3 $n.m4 $n.q4
+}
+
+# ONE LEG ALONE
+if {$cell eq "pump_leg"} {
+    leg 1 0
+    set ends {}
+    foreach {name use} {up signal en signal dnb signal enb signal clampn_up signal clampp_up signal
+                        clampn_dn signal clampp_dn signal vref_up signal vref_dn signal} {
+        lassign [dict get $::leg(1) $name] x y
+        pin [lindex [split $name _] 0] metal3 $x $y $use
+    }
+    pin ibp metal3 [sx 1.psrc 35] $yA signal
+    pin ibpc metal3 [sx 1.pcas 20] $yC signal
+    pin ibnc metal3 [sx 1.ncas 20] $yD signal
+    pin ibn metal3 [sx 1.nsrc 20] $yF signal
+    pin vx metal3 0 0 signal
+    pin vddd metal1 0 $vdd_up power
+    pin vddd metal1 0 $vdd_dn power
+    pin vss metal1 0 $vss_up ground
+    pin vss metal1 0 $vss_dn ground
+    puts "ROWS yA $yA yB $yB yC $yC yD $yD yE $yE yF $yF vdd_up $vdd_up vss_up $vss_up vss_dn $vss_dn vdd_dn $vdd_dn"
+}
+
+# OUTPUT
+select top cell
+expand
+file mkdir build/layout
+gds write build/layout/$cell.gds
