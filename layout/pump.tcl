@@ -196,6 +196,18 @@ proc fingers {from to {step 1}} {
     return $list
 }
 
+# metal4 between two metal3 pads or lines at x
+proc riser {x y1 y2} {
+    rect metal4 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    via via3 $x $y1
+    via via3 $x $y2
+}
+
+# metal3 line between two x at y
+proc line {x1 x2 y} {
+    rect metal3 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+}
+
 # ring sides joined on metal1 between two rows
 proc ring_join {upper lower} {
     set half [expr {min([d $upper hx], [d $lower hx]) - 0.025}]
@@ -213,7 +225,7 @@ proc well_join {upper lower} {
 proc bar_join {upper lower} {
     lassign [d $upper b] l1 r1 i1 o1
     lassign [d $lower t] l2 r2 i2 o2
-    rect metal2 [expr {max($l1, $l2)}] $o2 [expr {min($r1, $r2)}] $o1
+    rect metal2 [expr {min($l1, $l2)}] $o2 [expr {max($r1, $r2)}] $o1
 }
 
 # inverter-style column: P on the lower rail, N under the upper one
@@ -312,7 +324,7 @@ set half_leg 15.8
 # LEG
 # One leg centred on x. Returns nothing; every net that leaves the leg ends on
 # a metal3 pad or line named in the comments below.
-proc leg {n x} {
+proc leg {n x {first 0}} {
     global yA yB yC yD yE yF vdd_up vss_up vss_dn vdd_dn
     global y_upn y_up y_en y_pgate y_upd y_clampn_up y_clampp_up
     global y_dnb y_ngate y_dnor y_dnd y_enb y_nmid y_clampn_dn y_clampp_dn half_leg
@@ -414,6 +426,14 @@ proc leg {n x} {
     dict set ::leg($n) up [list $xu $y_up]
     dict set ::leg($n) en [list $xe $y_en]
 
+    # The always-on leg takes en from the vddd bar of its source row.
+    if {$first} {
+        lassign [d $n.psrc t] l r i o
+        set yt [expr {($i + $o) / 2.0}]
+        stack $xe $yt 2 4
+        riser $xe $yt $y_en
+    }
+
     # upn: both NAND drains to the first inverter
     set xg [gate_column $n.p3 $n.n3 $y_upn 3]
     via via2 [sx $n.p1 0] $y_upn
@@ -506,6 +526,12 @@ proc leg {n x} {
     set xe [gate_column $n.q2 $n.m2 $y_enb 3]
     dict set ::leg($n) dnb [list $xd $y_dnb]
     dict set ::leg($n) enb [list $xe $y_enb]
+    if {$first} {
+        lassign [d $n.nsrc b] l r i o
+        set yb [expr {($i + $o) / 2.0}]
+        stack $xe $yb 2 4
+        riser $xe $yb $y_enb
+    }
 
     # dtop: the NOR's series node
     lassign [d $n.q1 b] l r i o
@@ -585,6 +611,113 @@ proc leg {n x} {
     pads $n.cnn $n.cnp $n.m1 $n.q1 $n.m2 $n.q2 $n.m3 $n.q3 $n.m4 $n.q4
 }
 
+# BIAS DIODES
+# The diode stack sits between legs 2 and 3, each row level with the legs'
+# rows. Its source fingers have a dummy on each side.
+fet pdsrc pfet_01v8 {*}$pdsrc 3 viagt 100 viagb 100
+fet pdswi pfet_01v8 {*}$pdswi 1 viagt 100 viagb 100
+fet pdcas pfet_01v8_lvt {*}$pdcas 1 viagt 100 viagb 100
+fet pdcasb pfet_01v8_lvt {*}$pdcasb 1 viagt 100 viagb 100
+fet ndcas nfet_01v8_lvt {*}$ndcas 1 viagt 100 viagb 100
+fet ndcasb nfet_01v8_lvt {*}$ndcasb 1 viagt 100 viagb 100
+fet ndswi nfet_01v8 {*}$ndswi 1 viagt 100 viagb 100
+fet ndsrc nfet_01v8 {*}$ndsrc 3 viagt 100 viagb 100
+
+# range and clamp drivers
+fet finep pfet_01v8 1 0.15 1 viagb 100
+fet finen nfet_01v8 0.5 0.15 1 viagt 100
+fet clampdrvp pfet_01v8 3 0.15 1 viagb 100
+fet clampdrvn nfet_01v8 1.5 0.15 1 viagt 100
+
+# bypass capacitors
+fet pcbias pfet_01v8 {*}$pcbias 1 viagt 100 viagb 100
+fet pccas pfet_01v8 {*}$pccas 1 viagt 100 viagb 100
+fet ncbias nfet_01v8 {*}$ncbias 1 viagt 100 viagb 100
+fet nccas nfet_01v8 {*}$nccas 1 viagt 100 viagb 100
+
+# diode column: metal4 rails for the held-on switch gates at x_vss and x_vdd,
+# and the trunks that carry the drivers' outputs to the lower lines
+set x_vss -3.0
+set x_vdd 3.0
+set x_vref -1.5
+set x_clampp -0.5
+set x_finelb 0.5
+set x_clampn 1.5
+
+proc diodes {} {
+    global yA yB yC yD yE yF x_vss x_vdd
+    put d.psrc pdsrc 0 $yA
+    put d.pswi pdswi 0 $yB
+    put d.pcas pdcas 0 $yC
+    put d.pcasb pdcasb 4.2 $yC
+    put d.ncas ndcas 0 $yD
+    put d.ncasb ndcasb 4.6 $yD
+    put d.nswi ndswi 0 $yE
+    put d.nsrc ndsrc 0 $yF
+
+    comb d.psrc ttbb t
+    comb d.pswi bt
+    comb d.pcas tb
+    comb d.pcasb bt t
+    comb d.ncas bt
+    comb d.ncasb tb b
+    comb d.nswi tb
+    comb d.nsrc bbtt b
+    dummy d.psrc 0 b
+    dummy d.psrc 2 b
+    dummy d.nsrc 0 b
+    dummy d.nsrc 2 b
+    foreach {upper lower} {psrc pswi pswi pcas ncas nswi nswi nsrc} {
+        ring_join d.$upper d.$lower
+        bar_join d.$upper d.$lower
+    }
+    well_join d.psrc d.pswi
+    well_join d.pswi d.pcas
+    pads d.pswi d.pcas d.pcasb d.ncas d.ncasb d.nswi
+
+    # ibp and ibn: source gates on their lines
+    set yt [gate d.psrc t 1 [sx d.psrc 2]]
+    rect metal3 [expr {[sx d.psrc 2] - 0.19}] $yA [expr {[sx d.psrc 2] + 0.19}] $yt
+    set yb [gate d.nsrc b 1 [fx d.nsrc 1]]
+    rect metal3 [expr {[fx d.nsrc 1] - 0.19}] $yb [expr {[fx d.nsrc 1] + 0.19}] $yF
+
+    # cascode gates on ibpc and ibnc
+    set yt [pad_y d.pcas t]
+    set xg [gate_jog d.pcas t $yt 3 1.0]
+    rect metal3 [expr {$xg - 0.25}] $yC [expr {$xg + 0.25}] $yt
+    set yb [pad_y d.ncas b]
+    set xg [gate_jog d.ncas b $yb 3 -1.0]
+    rect metal3 [expr {$xg - 0.25}] $yb [expr {$xg + 0.25}] $yD
+
+    # The cascode diodes sit on their own lines: drain through the strip's
+    # via, gate through a pad.
+    stack [sx d.pcasb 0] $yC 2 3
+    set yt [gate d.pcasb t 0 [fx d.pcasb 0]]
+    rect metal3 [expr {[fx d.pcasb 0] - 0.19}] $yC [expr {[fx d.pcasb 0] + 0.19}] $yt
+    stack [sx d.ncasb 0] $yD 2 3
+    set yb [gate d.ncasb b 0 [fx d.ncasb 0]]
+    rect metal3 [expr {[fx d.ncasb 0] - 0.19}] $yb [expr {[fx d.ncasb 0] + 0.19}] $yD
+
+    # their rings reach the rails on metal1
+    rect metal1 [expr {4.2 - 0.5}] [top d.pcasb] [expr {4.2 + 0.5}] [top d.psrc]
+    rect metal1 [expr {4.6 - 0.5}] [bottom d.nsrc] [expr {4.6 + 0.5}] [bottom d.ncasb]
+
+    # The P cascode's drain climbs to ibp on metal2 beside the stack, and the
+    # N cascode's drain drops to ibn.
+    lassign [d d.pcas b] l r i o
+    rect metal2 -2.0 $o $r $i
+    rect metal2 -2.2 $o -1.8 $yA
+    via via2 -2.0 $yA
+    lassign [d d.ncas t] l r i o
+    rect metal2 $l $i 2.0 $o
+    rect metal2 1.8 $yF 2.2 $o
+    via via2 2.0 $yF
+
+    # held-on switch gates to the metal4 rails
+    gate_jog d.pswi b [pad_y d.pswi b] 4 [expr {$x_vss - [fx d.pswi 0]}]
+    gate_jog d.nswi t [pad_y d.nswi t] 4 [expr {$x_vdd - [fx d.nswi 0]}]
+}
+
 # ONE LEG ALONE
 if {$cell eq "pump_leg"} {
     leg 1 0
@@ -606,8 +739,204 @@ if {$cell eq "pump_leg"} {
     puts "ROWS yA $yA yB $yB yC $yC yD $yD yE $yE yF $yF vdd_up $vdd_up vss_up $vss_up vss_dn $vss_dn vdd_dn $vdd_dn"
 }
 
+# PUMP
+if {$cell eq "pump"} {
+    set half_diode 7.5
+    set ::legs [list [expr {-$half_diode - 3 * $half_leg}] [expr {-$half_diode - $half_leg}] \
+                   [expr {$half_diode + $half_leg}] [expr {$half_diode + 3 * $half_leg}]]
+    set legs $::legs
+    foreach n {1 2 3 4} x $legs { leg $n $x [expr {$n == 1}] }
+    diodes
+    lassign $legs x1 x2 x3 x4
+
+    # rails, bias lines and vx through the diode column
+    set top_a [expr {$yA + [k psrc hy]}]
+    set bottom_f [expr {$yF - [k nsrc hy]}]
+    rect metal1 -$half_diode [expr {$top_a - 0.115}] $half_diode [expr {$vdd_up + 0.115}]
+    rect metal1 -$half_diode [expr {$vss_dn - 0.115}] $half_diode [expr {$bottom_f + 0.115}]
+    foreach y [list $vss_up $vdd_dn] {
+        rect metal1 -$half_diode [expr {$y - 0.115}] $half_diode [expr {$y + 0.115}]
+    }
+    foreach y [list $yA $yC $yD $yF] {
+        rect metal3 -$half_diode [expr {$y - 0.165}] $half_diode [expr {$y + 0.165}]
+    }
+    rect metal3 -$half_diode -0.3 $half_diode 0.3
+    rect nwell [expr {$x1 - 14.3}] [expr {$top_a - 0.265}] [expr {$x4 + 7.7}] [expr {$vdd_up + 2 * [k upinv2p hy] + 0.265}]
+
+    # diode column rails on metal4
+    stack $x_vss $vss_up 1 4
+    stack $x_vss $vss_dn 1 4
+    rect metal4 [expr {$x_vss - 0.2}] $vss_dn [expr {$x_vss + 0.2}] $vss_up
+    stack $x_vdd $vdd_up 1 4
+    stack $x_vdd $vdd_dn 1 4
+    rect metal4 [expr {$x_vdd - 0.2}] $vdd_dn [expr {$x_vdd + 0.2}] $vdd_up
+
+    # RANGE AND CLAMP DRIVERS
+    # finel to finelb, rst to rstb, rstb to clampp and clampp to clampn, each
+    # an inverter column on the upper driver rails
+    set y_finelb [expr {$vdd_up + 4.0}]
+    set y_rstb [expr {$vdd_up + 5.0}]
+    set y_clampp [expr {$vdd_up + 6.0}]
+    set y_clampn [expr {$vdd_up + 7.0}]
+    set y_finel [expr {$vdd_up + 9.0}]
+    set y_rst [expr {$vdd_up + 10.0}]
+    foreach {id p nkind x} {fine finep finen -13.4 rstb finep finen -9.8 clp clampdrvp clampdrvn -6.2 cln clampdrvp clampdrvn 5.4} {
+        put c.${id}p $p $x [expr {$vdd_up + [k $p hy]}]
+        put c.${id}n $nkind $x [expr {$vss_up - [k $nkind hy]}]
+        comb c.${id}p tb b
+        comb c.${id}n bt t
+        column_join c.${id}p c.${id}n [sx c.${id}p 0]
+        pads c.${id}p c.${id}n
+    }
+    set x_finel [gate_column c.finep c.finen $y_finel 3]
+    set x_rst [gate_column c.rstbp c.rstbn $y_rst 3]
+    set x_rstb [gate_column c.clpp c.clpn $y_rstb 3]
+    set x_clampp_in [gate_column c.clnp c.clnn $y_clampp 3]
+
+    # the legs' clamp gates sit at the same offsets as these sources
+    set t_clampp [expr {[lindex [dict get $::leg(1) clampp_up] 0] - $x1}]
+    set t_clampn [expr {[lindex [dict get $::leg(1) clampn_up] 0] - $x1}]
+
+    via via2 [sx c.finep 0] $y_finelb
+    line [expr {[sx c.finep 0] - 0.19}] [expr {$x_finelb + 0.25}] $y_finelb
+    via via2 [sx c.rstbp 0] $y_rstb
+    line [expr {[sx c.rstbp 0] - 0.19}] [expr {$x_rstb + 0.25}] $y_rstb
+    via via2 [sx c.clpp 0] $y_clampp
+    line [expr {$t_clampp - 0.25}] [expr {$x_clampp_in + 0.25}] $y_clampp
+    via via2 [sx c.clnp 0] $y_clampn
+    line [expr {$t_clampn - 0.25}] [expr {[sx c.clnp 0] + 0.19}] $y_clampn
+
+    # LINES ABOVE AND BELOW
+    # H trees from a source at the middle of each trunk give every leg the
+    # same length of up, dnb, clampp and clampn. vref and the range lines are
+    # static and run straight.
+    set base [expr {$vss_up + 1.2}]
+    set y_vref_top $base
+    set y_finel_top [expr {$base + 0.8}]
+    set y_pin_top [expr {$base + 6.4}]
+    set base [expr {$vdd_dn - 1.2}]
+    set y_vref_low $base
+    set y_finelb_low [expr {$base - 0.8}]
+    set y_feed_clampn [expr {$base - 6.4}]
+    set y_feed_clampp [expr {$base - 7.2}]
+
+    proc htree {name part branch trunk} {
+        lassign $::legs x1 x2 x3 x4
+        lassign [dict get $::leg(1) $part] xp
+        set t [expr {$xp - $x1}]
+        line [expr {$x1 + $t - 0.2}] [expr {$x2 + $t + 0.2}] $branch
+        line [expr {$x3 + $t - 0.2}] [expr {$x4 + $t + 0.2}] $branch
+        set m12 [expr {($x1 + $x2) / 2.0 + $t}]
+        set m34 [expr {($x3 + $x4) / 2.0 + $t}]
+        line [expr {$m12 - 0.2}] [expr {$m34 + 0.2}] $trunk
+        riser $m12 $branch $trunk
+        riser $m34 $branch $trunk
+        foreach n {1 2 3 4} {
+            lassign [dict get $::leg($n) $part] x y
+            riser $x $y $branch
+        }
+        return [list $t $trunk]
+    }
+    set base [expr {$vss_up + 1.2}]
+    set up_source [htree up up [expr {$base + 1.6}] [expr {$base + 2.4}]]
+    lassign [htree clampn clampn_up [expr {$base + 3.2}] [expr {$base + 4.0}]] x y
+    riser $x $y_clampn $y
+    lassign [htree clampp clampp_up [expr {$base + 4.8}] [expr {$base + 5.6}]] x y
+    riser $x $y_clampp $y
+    set base [expr {$vdd_dn - 1.2}]
+    set dnb_source [htree dnb dnb [expr {$base - 1.6}] [expr {$base - 2.4}]]
+    lassign [htree clampn clampn_dn [expr {$base - 3.2}] [expr {$base - 4.0}]] x y
+    riser $x_clampn $y_clampn $y_feed_clampn
+    line [expr {$x - 0.2}] [expr {$x_clampn + 0.2}] $y_feed_clampn
+    riser $x $y_feed_clampn $y
+    lassign [htree clampp clampp_dn [expr {$base - 4.8}] [expr {$base - 5.6}]] x y
+    riser $x_clampp $y_clampp $y_feed_clampp
+    line [expr {$x - 0.2}] [expr {$x_clampp + 0.2}] $y_feed_clampp
+    riser $x $y_feed_clampp $y
+
+    # vref climbs from each clamp pair on metal3 to its line
+    set xs {}
+    foreach n {1 2 3 4} {
+        lassign [dict get $::leg($n) vref_up] x y
+        rect metal3 [expr {$x - 0.19}] $y [expr {$x + 0.19}] $y_vref_top
+        lassign [dict get $::leg($n) vref_dn] x y
+        rect metal3 [expr {$x - 0.19}] $y_vref_low [expr {$x + 0.19}] $y
+        lappend xs $x
+    }
+    line [expr {[lindex $xs 0] - 0.19}] [expr {[lindex $xs end] + 0.19}] $y_vref_top
+    line [expr {[lindex $xs 0] - 0.19}] [expr {[lindex $xs end] + 0.19}] $y_vref_low
+    riser $x_vref $y_vref_top $y_vref_low
+
+    # finel and finelb to legs 2 to 4
+    lassign [dict get $::leg(2) en] xe
+    lassign [dict get $::leg(4) en] xl
+    line [expr {min($xe, $x_finel) - 0.2}] [expr {$xl + 0.2}] $y_finel_top
+    riser $x_finel $y_finel $y_finel_top
+    riser $x_finelb $y_finelb $y_finelb_low
+    line [expr {min($xe, $x_finelb) - 0.2}] [expr {$xl + 0.2}] $y_finelb_low
+    foreach n {2 3 4} {
+        lassign [dict get $::leg($n) en] x y
+        riser $x $y $y_finel_top
+        lassign [dict get $::leg($n) enb] x y
+        riser $x $y $y_finelb_low
+    }
+
+    # rst comes down on metal4 from the top edge
+    rect metal4 [expr {$x_rst - 0.2}] $y_rst [expr {$x_rst + 0.2}] $y_pin_top
+    via via3 $x_rst $y_rst
+
+    # BYPASS CAPACITORS
+    # P gate capacitors left of leg 1 on the vddd rail, N ones right of leg 4
+    # on the vss rail
+    set xp [expr {$x1 - $half_leg - 2.0 - [k pcbias hx]}]
+    set xn [expr {$x4 + $half_leg + 2.0 + [k ncbias hx]}]
+    put c.pbias pcbias $xp [expr {$vdd_up + [k pcbias hy]}]
+    put c.pcas pccas $xp [expr {$top_a - [k pccas hy]}]
+    put c.nbias ncbias $xn [expr {$vss_dn - [k ncbias hy]}]
+    put c.ncas nccas [expr {$x4 + $half_leg + 2.0 + [k nccas hx]}] [expr {$bottom_f + [k nccas hy]}]
+    comb c.pbias bb b
+    comb c.pcas tt t
+    comb c.nbias tt t
+    comb c.ncas bb b
+    set edge [expr {$xp - [k pcbias hx]}]
+    rect metal1 $edge [expr {$top_a - 0.115}] [expr {$x1 - $half_leg}] [expr {$vdd_up + 0.115}]
+    rect nwell [expr {$edge - 0.265}] $top_a [expr {$xp + [k pcbias hx] + 0.265}] $vdd_up
+    set edge [expr {$xn + [k ncbias hx]}]
+    rect metal1 [expr {$x4 + $half_leg}] [expr {$vss_dn - 0.115}] $edge [expr {$bottom_f + 0.115}]
+
+    set yg [gate c.pbias b 0 $xp]
+    rect metal3 [expr {$xp - 0.19}] $yA [expr {$xp + 0.19}] $yg
+    set yg [gate c.pcas b 0 $xp]
+    rect metal3 [expr {$xp - 0.19}] $yg [expr {$xp + 0.19}] $yC
+    foreach y [list $yA $yC] {
+        rect metal3 [expr {$xp - 0.19}] [expr {$y - 0.165}] [expr {$x1 - $half_leg}] [expr {$y + 0.165}]
+    }
+    set yg [gate c.nbias t 0 $xn]
+    rect metal3 [expr {$xn - 0.19}] $yg [expr {$xn + 0.19}] $yF
+    set xc [d c.ncas x]
+    set yg [gate c.ncas t 0 $xc]
+    rect metal3 [expr {$xc - 0.19}] $yD [expr {$xc + 0.19}] $yg
+    rect metal3 [expr {$x4 + $half_leg}] [expr {$yF - 0.165}] [expr {$xn + 0.19}] [expr {$yF + 0.165}]
+    rect metal3 [expr {$x4 + $half_leg}] [expr {$yD - 0.165}] [expr {$xc + 0.19}] [expr {$yD + 0.165}]
+
+    # PORTS
+    pin up metal3 {*}$up_source signal
+    pin dnb metal3 {*}$dnb_source signal
+    pin rst metal4 $x_rst $y_pin_top signal
+    pin finel metal3 $xl $y_finel_top signal
+    pin vx metal3 0 0 signal
+    pin vref metal3 $x_vref $y_vref_top signal
+    pin ibp metal3 -5.0 $yA signal
+    pin ibpc metal3 -5.0 $yC signal
+    pin ibn metal3 -5.0 $yF signal
+    pin ibnc metal3 -5.0 $yD signal
+    pin vddd metal1 0 $vdd_up power
+    pin vss metal1 0 $vss_dn ground
+}
+
 # OUTPUT
 select top cell
 expand
 file mkdir build/layout
 gds write build/layout/$cell.gds
+quit -noprompt

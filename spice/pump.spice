@@ -76,7 +76,7 @@ XPCCAS vddd ibpc vddd vddd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40
 
 * NMOS BIAS DIODES
 XNDSRC nrep_bot ibn vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ source finger, 20 uA at 0.25 V overdrive
-XNDSWI nrep_mid vddd nrep_bot vss sky130_fd_pr__nfet_01v8 w=0.42 l={0.15*0.42*ratio/(0.5*22)} ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the resistance of a leg finger at 20 uA, held on
+XNDSWI nrep_mid vddd nrep_bot vss sky130_fd_pr__nfet_01v8 w=0.42 l={0.01*floor(0.5+100*0.15*0.42*ratio/(0.5*22))} ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the resistance of a leg finger at 20 uA, held on, L to the nearest 10 nm that the generator draws
 XNDCAS ibn ibnc nrep_mid vss sky130_fd_pr__nfet_01v8_lvt w={0.7*22/ratio} l=0.25 ad={0.203*22/ratio} as={0.203*22/ratio} pd={1.4*22/ratio+0.58} ps={1.4*22/ratio+0.58} $ cascode finger
 XNDCASB ibnc ibnc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ leaves 0.3 V across source and switch
 XNCBIAS vss ibn vss vss sky130_fd_pr__nfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4 pF to vss
