@@ -38,9 +38,10 @@ layout:
 	$(MAGIC) layout/sampler.tcl
 	$(MAGIC) layout/pump.tcl
 
-# Picture of the drawn sampler for the docs
+# Pictures of the drawn blocks for the docs
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py pump
 
 signoff: layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }

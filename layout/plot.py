@@ -1,4 +1,4 @@
-"""Generates doc/sampler_layout.png from build/layout/sampler.gds."""
+"""Generates doc/CELL_layout.png from build/layout/CELL.gds, for the cell named (the sampler by default)."""
 
 import os
 import sys
@@ -6,8 +6,9 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-GDS = "build/layout/sampler.gds"
-PNG = "doc/sampler_layout.png"
+CELL = sys.argv[1] if len(sys.argv) > 1 else "sampler"
+GDS = f"build/layout/{CELL}.gds"
+PNG = f"doc/{CELL}_layout.png"
 WIDTH, HEIGHT = 900, 620
 
 # Layers shown, by GDS layer and datatype: wells, diffusion, poly, li and metal1 to 4, MIM

@@ -153,13 +153,15 @@ proc gate {id side fingers {x {}}} {
     return $y
 }
 
-# Lone gate pads of a one-finger device are widened to the metal1 minimum area.
+# Lone gate pads are widened to the metal1 minimum area.
 proc pads {args} {
     foreach id $args {
-        set x [fx $id 0]
-        foreach side {t b} {
-            set y [pad_y $id $side]
-            rect metal1 [expr {$x - 0.185}] [expr {$y - 0.115}] [expr {$x + 0.185}] [expr {$y + 0.115}]
+        for {set f 0} {$f < [d $id nf]} {incr f} {
+            set x [fx $id $f]
+            foreach side {t b} {
+                set y [pad_y $id $side]
+                rect metal1 [expr {$x - 0.185}] [expr {$y - 0.115}] [expr {$x + 0.185}] [expr {$y + 0.115}]
+            }
         }
     }
 }
@@ -285,9 +287,9 @@ fet dninv2p pfet_01v8 5 0.15 1 viagb 100
 
 # ROWS
 # Rings of a stack are 1.2 um apart, centre to centre. vx runs in the band of
-# 2 x 3 um between the P and N stacks.
+# 2 x 1.5 um between the P and N stacks.
 set ring_gap 1.2
-set band 3.0
+set band 1.5
 set yC [expr {$band + [k pcas hy]}]
 set yB [expr {$yC + [k pcas hy] + $ring_gap + [k pswi hy]}]
 set yA [expr {$yB + [k pswi hy] + $ring_gap + [k psrc hy]}]
@@ -364,7 +366,7 @@ proc leg {n x {first 0}} {
     set yb [gate $n.pswi b [fingers 0 20 2] [sx $n.pswi 21]]
     rect metal3 [expr {[sx $n.pswi 20] - 0.19}] $yb [expr {[sx $n.pswi 21] + 0.19}] $yt
     set yt [gate $n.pcas t [fingers 0 21] [sx $n.pcas 20]]
-    gate $n.pcas b [fingers 0 21]
+    pads $n.pcas
     rect metal3 [expr {[sx $n.pcas 20] - 0.19}] $yC [expr {[sx $n.pcas 20] + 0.19}] $yt
     set yt [gate $n.ncas t [fingers 1 21 2] [sx $n.ncas 21]]
     set yb [gate $n.ncas b [fingers 0 20 2] [sx $n.ncas 20]]
@@ -375,15 +377,13 @@ proc leg {n x {first 0}} {
     set yb [gate $n.nsrc b [fingers 1 36] [sx $n.nsrc 20]]
     rect metal3 [expr {[sx $n.nsrc 20] - 0.19}] $yb [expr {[sx $n.nsrc 20] + 0.19}] $yF
 
-    # vx: the P and N cascode drains meet on metal2 and rise to a metal3 bar
+    # vx: the P and N cascode drains meet on a short metal2 strip and rise to
+    # the metal3 line. The strip is kept narrow because every square micron
+    # of vx lowers the gain.
     lassign [d $n.pcas b] l1 r1 i1 o1
     lassign [d $n.ncas t] l2 r2 i2 o2
-    set left [expr {min($l1, $l2)}]
-    set right [expr {max($r1, $r2)}]
-    rect metal2 $left $o2 $right $o1
-    for {set xv [expr {$left + 0.5}]} {$xv < $right - 0.4} {set xv [expr {$xv + 1.0}]} {
-        via via2 $xv 0
-    }
+    rect metal2 [expr {$x - 1.5}] $o2 [expr {$x + 1.5}] $o1
+    foreach xv [list [expr {$x - 1.0}] $x [expr {$x + 1.0}]] { via via2 $xv 0 }
     rect metal3 [expr {$x - $half_leg}] -0.3 [expr {$x + $half_leg}] 0.3
 
     # bias lines run through every leg
