@@ -200,14 +200,14 @@ proc fingers {from to {step 1}} {
 
 # metal4 between two metal3 pads or lines at x
 proc riser {x y1 y2} {
-    rect metal4 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    rect metal4 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
     via via3 $x $y1
     via via3 $x $y2
 }
 
 # metal3 line between two x at y
 proc line {x1 x2 y} {
-    rect metal3 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    rect metal3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
 }
 
 # ring sides joined on metal1 between two rows
@@ -307,20 +307,18 @@ set vdd_dn [expr {$vss_dn - 2 * [k dninv2p hy] - 1.6 - 2 * [k dninv2n hy]}]
 
 # heights of the nets that cross the driver columns
 set y_upn [expr {$vdd_up + 9.5}]
-set y_up [expr {$vdd_up + 11.0}]
+set y_up [expr {$vss_up - 3.2}]
 set y_en [expr {$vdd_up + 12.0}]
 set y_pgate [expr {$vdd_up + 2 * [k upinv2p hy] + 0.35}]
 set y_upd [expr {$y_pgate + 0.9}]
-set y_clampn_up [expr {$vdd_up + 8.0}]
-set y_clampp_up [expr {$vdd_up + 12.5}]
+set y_clampn_up [expr {$vss_up - 3.2}]
 set y_dnb [expr {$vdd_dn + 6.2}]
 set y_ngate [expr {$vdd_dn + 6.8}]
 set y_dnor [expr {$vdd_dn + 7.0}]
 set y_dnd [expr {$vdd_dn + 7.8}]
 set y_enb [expr {$vdd_dn + 8.6}]
 set y_nmid [expr {$vdd_dn + 8.2}]
-set y_clampn_dn [expr {$vdd_dn + 5.0}]
-set y_clampp_dn [expr {$vdd_dn + 9.9}]
+set y_clampp_dn [expr {$vdd_dn + 4.3}]
 set half_leg 15.8
 
 # LEG
@@ -328,8 +326,8 @@ set half_leg 15.8
 # a metal3 pad or line named in the comments below.
 proc leg {n x {first 0}} {
     global yA yB yC yD yE yF vdd_up vss_up vss_dn vdd_dn
-    global y_upn y_up y_en y_pgate y_upd y_clampn_up y_clampp_up
-    global y_dnb y_ngate y_dnor y_dnd y_enb y_nmid y_clampn_dn y_clampp_dn half_leg
+    global y_upn y_up y_en y_pgate y_upd y_clampn_up
+    global y_dnb y_ngate y_dnor y_dnd y_enb y_nmid y_clampp_dn half_leg
 
     # current path
     put $n.psrc psrc $x $yA
@@ -476,6 +474,9 @@ proc leg {n x {first 0}} {
     rect metal3 [expr {$xp - 0.19}] [expr {$yB - 0.165}] [expr {[sx $n.pswi 21] + 0.19}] [expr {$yB + 0.165}]
 
     # clamps of pmid: gates and vref
+    # Every leg input ends on a pad close to the outer rail, to keep its
+    # drop from the line above short.
+    set y_clampp_up [pad_y $n.clampn b]
     set xcn [gate_jog $n.clampp t $y_clampn_up 3 1.5]
     set xcp [gate_jog $n.clampn b $y_clampp_up 3 -1.3]
     dict set ::leg($n) clampn_up [list $xcn $y_clampn_up]
@@ -573,6 +574,7 @@ proc leg {n x {first 0}} {
     rect metal3 [expr {$xp - 0.19}] [expr {$yE - 0.165}] [expr {[sx $n.nswi 21] + 0.19}] [expr {$yE + 0.165}]
 
     # clamps of nmid: gates and vref
+    set y_clampn_dn [pad_y $n.cnp t]
     set xcp [gate_jog $n.cnn b $y_clampp_dn 3 -1.3]
     set xcn [gate_jog $n.cnp t $y_clampn_dn 3 1.5]
     dict set ::leg($n) clampp_dn [list $xcp $y_clampp_dn]
@@ -809,16 +811,17 @@ if {$cell eq "pump"} {
     # LINES ABOVE AND BELOW
     # H trees from a source at the middle of each trunk give every leg the
     # same length of up, dnb, clampp and clampn. vref and the range lines are
-    # static and run straight.
+    # static and run straight. Lines of different nets are 2 um apart, and up
+    # and dnb run outermost, because their load is the pfd's.
     set base [expr {$vss_up + 1.2}]
     set y_vref_top $base
-    set y_finel_top [expr {$base + 0.8}]
-    set y_pin_top [expr {$base + 6.4}]
+    set y_finel_top [expr {$base + 1.0}]
+    set y_pin_top [expr {$base + 9.4}]
     set base [expr {$vdd_dn - 1.2}]
     set y_vref_low $base
-    set y_finelb_low [expr {$base - 0.8}]
-    set y_feed_clampn [expr {$base - 6.4}]
-    set y_feed_clampp [expr {$base - 7.2}]
+    set y_finelb_low [expr {$base - 1.0}]
+    set y_feed_clampn [expr {$base - 2.0}]
+    set y_feed_clampp [expr {$base - 5.0}]
 
     proc htree {name part branch trunk} {
         lassign $::legs x1 x2 x3 x4
@@ -838,18 +841,18 @@ if {$cell eq "pump"} {
         return [list $t $trunk]
     }
     set base [expr {$vss_up + 1.2}]
-    set up_source [htree up up [expr {$base + 1.6}] [expr {$base + 2.4}]]
-    lassign [htree clampn clampn_up [expr {$base + 3.2}] [expr {$base + 4.0}]] x y
+    set up_source [htree up up [expr {$base + 7.6}] [expr {$base + 8.4}]]
+    lassign [htree clampn clampn_up [expr {$base + 2.0}] [expr {$base + 2.8}]] x y
     riser $x $y_clampn $y
     lassign [htree clampp clampp_up [expr {$base + 4.8}] [expr {$base + 5.6}]] x y
     riser $x $y_clampp $y
     set base [expr {$vdd_dn - 1.2}]
-    set dnb_source [htree dnb dnb [expr {$base - 1.6}] [expr {$base - 2.4}]]
-    lassign [htree clampn clampn_dn [expr {$base - 3.2}] [expr {$base - 4.0}]] x y
+    set dnb_source [htree dnb dnb [expr {$base - 8.8}] [expr {$base - 9.6}]]
+    lassign [htree clampn clampn_dn [expr {$base - 3.0}] [expr {$base - 3.8}]] x y
     riser $x_clampn $y_clampn $y_feed_clampn
     line [expr {$x - 0.2}] [expr {$x_clampn + 0.2}] $y_feed_clampn
     riser $x $y_feed_clampn $y
-    lassign [htree clampp clampp_dn [expr {$base - 4.8}] [expr {$base - 5.6}]] x y
+    lassign [htree clampp clampp_dn [expr {$base - 6.0}] [expr {$base - 6.8}]] x y
     riser $x_clampp $y_clampp $y_feed_clampp
     line [expr {$x - 0.2}] [expr {$x_clampp + 0.2}] $y_feed_clampp
     riser $x $y_feed_clampp $y
