@@ -5,7 +5,7 @@ snap internal
 units microns
 
 # BIAS DIODE AND BYPASS SIZES
-# w, l and fingers as in spice/pump.spice, rounded to the 5 nm grid
+# w and l as in spice/pump.spice at ratio 36, on the 5 nm grid
 set pdsrc {2 0.25}
 set pdswi {1.22 0.18}
 set pdcas {0.92 0.35}
@@ -322,8 +322,8 @@ set y_clampp_dn [expr {$vdd_dn + 4.3}]
 set half_leg 15.8
 
 # LEG
-# One leg centred on x. Returns nothing; every net that leaves the leg ends on
-# a metal3 pad or line named in the comments below.
+# One leg centred on x. The pads where its inputs and vref leave are kept in
+# ::leg(n) for the lines above and below.
 proc leg {n x {first 0}} {
     global yA yB yC yD yE yF vdd_up vss_up vss_dn vdd_dn
     global y_upn y_up y_en y_pgate y_upd y_clampn_up
