@@ -58,6 +58,20 @@ Project rows (signoff/ankjit.toml):
 
 The sampler passes DRC in both decks and LVS, with 192 fF of extracted wiring, and both planted faults (ref and meas swapped at the pfd, a missing via on the hold gate) are caught. Stretch rows (500 MHz) are printed and gate nothing: the delay chain leaves no room at 2 ns, so transfer, offset and ripple read nonsense there, while settle (0.50 mV), droop (0.15 mV) and power (1.49 mW) are met at tt.
 
+The pump is now drawn too (design note "Pump layout"). It passes DRC in both decks and LVS, carries 1715 fF of extracted wiring (84 fF on vx), and its planted fault (a missing via between the P bias diode and ibp) is caught. Extracted, it loses the bench's 150 ps pulses in its drive chain, so the rows that depend on them read nothing useful; its own row, pump_updn_match, is missed at every corner. Extracted figures from `signoff run signoff/pump.toml`, schematic ones from `signoff sim signoff/pump.toml pump --corner C --schematic`, both at bff2343:
+
+| Row | Limit | tt schematic | tt extracted | slow schematic | slow extracted | fast schematic | fast extracted |
+|---|---|---|---|---|---|---|---|
+| pump_zero_charge | at most 2 ps | 2.75 | 0.349 | 16.5 | 0.74 | 7.38 | 133 |
+| pump_supply_charge | at most 20 ps/V | 11.3 | 438 | 68.1 | 3.31 | 28.6 | 370 |
+| pump_ontime_diff | at most 2 ps | 9.72 | 89.1 | 15.3 | 10.3 | 11.9 | 142 |
+| pump_updn_match | at most 1% | 1.38 | 1.68 | 2.08 | 1.59 | 2.91 | 2.96 |
+| pump_swing | at most 1% | 5.41 | 5.63 | 7.36 | 7.55 | 4.3 | 4.55 |
+| pump_up_ripple | at most 0.6% | 1.64 | 1.73 | 2.78 | 2.86 | 1.08 | 1.17 |
+| pump_memory | at most 0.2% | 0.207 | 0.088 | 0.118 | 1.18 | 0.131 | 0.218 |
+| pump_kick | at most 2 mV | 40.7 | 3.62 | 26.1 | 0.226 | 56 | 22.4 |
+| 150 ps up pulse, wide, on-time |  | 139 | 1.09 | 103 | 1.19 | 164 | 23.5 |
+
 The run took 68.5 minutes of wall time and 503.6 CPU-minutes on eight cores. That is far over the 150 CPU-minutes that CI should take, and a two-core machine would not finish within CI's 120 minutes; it is listed in `signoff/pending` as `ci_time`. The decks use gear integration, because the trapezoidal rule rang on the pump's switched nodes (design note "Whole-circuit runs capped at a 10 ps step"), and each clock cycle of a whole-circuit deck costs about 2.8 s of CPU.
 
 ## Use
@@ -69,7 +83,7 @@ make check    # builds the decks, runs the unit tests and `signoff run` on every
 
 The project needs `signoff`, the sign-off command installed on the design machines. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints. `.ci/run` installs what it uses and calls `make check`.
 
-`make layout` draws the sampler into `build/layout/sampler.gds` with Magic, and `make layout-plot` renders `doc/sampler_layout.png` from it; `make signoff` draws it first. Other targets: `make decks` regenerates the whole-circuit decks from `benches/make_decks.py`, `make corners` runs every bench at the three corners, `make stretch` runs the 500 MHz rows at the slow and fast corners, `make capture` holds skews beyond the range at every corner (capture range in the datasheet), and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (results in doc/crossings.rst).
+`make layout` draws the sampler and the pump into `build/layout/sampler.gds` and `build/layout/pump.gds` with Magic, and `make layout-plot` renders `doc/sampler_layout.png` and `doc/pump_layout.png` from them; `make signoff` draws them first. Other targets: `make decks` regenerates the whole-circuit decks from `benches/make_decks.py`, `make corners` runs every bench at the three corners, `make stretch` runs the 500 MHz rows at the slow and fast corners, `make capture` holds skews beyond the range at every corner (capture range in the datasheet), and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (results in doc/crossings.rst).
 
 ## Layout of the project
 
