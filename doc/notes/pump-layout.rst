@@ -269,6 +269,17 @@ and ripple move by less than a tenth. The N diode's switch at 0.21 um moved
 the schematic's DC match at the typical corner from 1.46% (``.ci/run`` at
 42c5712) to 1.38%.
 
+Whole circuit
+-------------
+
+With the pump's layout in ``signoff/ankjit.toml`` and the sampler extracted,
+``signoff sim signoff/ankjit.toml top --corner tt`` gave a span error of
+14.05% and gains of 0.994 and 3.782 mV/ps, against 15.7%, 1.025 and
+3.733 mV/ps with the schematic pump and its estimated loads (``.ci/run`` at
+42c5712). In the whole circuit the pfd's pulses are never shorter than its
+reset pulse (184 ps at this corner), and the held values still follow the
+skew.
+
 Narrow pulses lost in the drive chain
 -------------------------------------
 

@@ -72,6 +72,8 @@ The pump is now drawn too (design note "Pump layout"). It passes DRC in both dec
 | pump_kick | at most 2 mV | 40.7 | 3.62 | 26.1 | 0.226 | 56 | 22.4 |
 | 150 ps up pulse, wide, on-time |  | 139 | 1.09 | 103 | 1.19 | 164 | 23.5 |
 
+With the drawn pump in the whole circuit, `signoff sim signoff/ankjit.toml top --corner tt` read a span error of 14.05% and gains of 0.994 and 3.782 mV/ps (15.7%, 1.025 and 3.733 in the run above).
+
 The run took 68.5 minutes of wall time and 503.6 CPU-minutes on eight cores. That is far over the 150 CPU-minutes that CI should take, and a two-core machine would not finish within CI's 120 minutes; it is listed in `signoff/pending` as `ci_time`. The decks use gear integration, because the trapezoidal rule rang on the pump's switched nodes (design note "Whole-circuit runs capped at a 10 ps step"), and each clock cycle of a whole-circuit deck costs about 2.8 s of CPU.
 
 ## Use
