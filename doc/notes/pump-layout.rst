@@ -45,7 +45,8 @@ Floorplan
 - The range and clamp drivers sit above the diode column. finelb, clampp,
   clampn and vref go down to the lower lines on metal4 trunks in the diode
   column, beside a vss and a vddd rail on metal4 that take the held-on
-  switch gates of the diodes.
+  switch gates of the diodes. Leg 1 takes en from the vddd bar of its
+  source row and enb from the vss bar, as in the schematic.
 - The P bypass capacitors stand left of leg 1 on the upper vddd rail and
   the N ones right of leg 4 on the lower vss rail, at the ends of their
   lines.
