@@ -60,24 +60,24 @@ XCNP nmid clampn vref vddd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.5
 
 .subckt pump up dnb rst finel vx vref ibp ibpc ibn ibnc vddd vss
 
-* I_u is ratio times the 20 uA of a diode. Change ratio alone to re-centre I_u. It sets the number
-* of source fingers in every leg, the kick dummies, and the switch and cascode fingers of the diodes,
-* which run at the current density of the legs' 22 fingers. Above 36 the NMOS diode's LVT cascode
-* finger falls under the kit's 0.42 um.
+* I_u is ratio times the 20 uA of a diode finger. Change ratio alone to re-centre I_u. It sets the
+* number of source fingers in every leg, the kick dummies, and the switch and cascode fingers of the
+* diodes, which run at the current density of the legs' 22 fingers. Above 36 the NMOS diode's LVT
+* cascode finger falls under the kit's 0.42 um.
 .param ratio = 36
 
 * PMOS BIAS DIODES
-XPDSRC prep_top ibp vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ source finger, 20 uA at 0.2 V overdrive
-XPDSWI prep_mid vss prep_top vddd sky130_fd_pr__pfet_01v8 w={2*22/ratio} l=0.18 ad={0.58*22/ratio} as={0.58*22/ratio} pd={4*22/ratio+0.58} ps={4*22/ratio+0.58} $ switch finger, held on
-XPDCAS ibp ibpc prep_mid vddd sky130_fd_pr__pfet_01v8_lvt w={1.5*22/ratio} l=0.35 ad={0.435*22/ratio} as={0.435*22/ratio} pd={3*22/ratio+0.58} ps={3*22/ratio+0.58} $ cascode finger
-XPDCASB ibpc ibpc vddd vddd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ leaves 0.35 V across source and switch
+XPDSRC prep_top ibp vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4 $ four source fingers at 20 uA each, which halves the mismatch that every leg copies
+XPDSWI prep_mid vss prep_top vddd sky130_fd_pr__pfet_01v8 w={2*22/ratio} l=0.18 ad={0.58*22/ratio} as={0.58*22/ratio} pd={4*22/ratio+0.58} ps={4*22/ratio+0.58} m=4 mult=4 $ switch fingers, held on
+XPDCAS ibp ibpc prep_mid vddd sky130_fd_pr__pfet_01v8_lvt w={1.5*22/ratio} l=0.35 ad={0.435*22/ratio} as={0.435*22/ratio} pd={3*22/ratio+0.58} ps={3*22/ratio+0.58} m=4 mult=4 $ cascode fingers
+XPDCASB ibpc ibpc vddd vddd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ ibpc 0.13 V higher than at L = 1.4 keeps the idle legs' cascodes off up to about 1 V on vx
 XPCBIAS vddd ibp vddd vddd sky130_fd_pr__pfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4 pF to vddd
 XPCCAS vddd ibpc vddd vddd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3 pF to vddd
 
 * NMOS BIAS DIODES
-XNDSRC nrep_bot ibn vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ source finger, 20 uA at 0.25 V overdrive
-XNDSWI nrep_mid vddd nrep_bot vss sky130_fd_pr__nfet_01v8 w=0.42 l={0.15*0.42*ratio/(0.5*22)} ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the resistance of a leg finger at 20 uA, held on
-XNDCAS ibn ibnc nrep_mid vss sky130_fd_pr__nfet_01v8_lvt w={0.7*22/ratio} l=0.25 ad={0.203*22/ratio} as={0.203*22/ratio} pd={1.4*22/ratio+0.58} ps={1.4*22/ratio+0.58} $ cascode finger
+XNDSRC nrep_bot ibn vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 m=2 mult=2 $ two source fingers at 20 uA each
+XNDSWI nrep_mid vddd nrep_bot vss sky130_fd_pr__nfet_01v8 w=0.42 l={0.15*0.42*ratio/(0.5*22)} ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2 $ the resistance of a leg finger at 20 uA, held on
+XNDCAS ibn ibnc nrep_mid vss sky130_fd_pr__nfet_01v8_lvt w={0.7*22/ratio} l=0.25 ad={0.203*22/ratio} as={0.203*22/ratio} pd={1.4*22/ratio+0.58} ps={1.4*22/ratio+0.58} m=2 mult=2 $ cascode fingers
 XNDCASB ibnc ibnc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ leaves 0.3 V across source and switch
 XNCBIAS vss ibn vss vss sky130_fd_pr__nfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4 pF to vss
 XNCCAS vss ibnc vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.6 pF to vss
