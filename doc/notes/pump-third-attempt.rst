@@ -180,9 +180,9 @@ and ``top --corner X``. The second cut's figures are from the whole CI run of
      - 2.200
      - 2.363
      - 2
-   * - function (span error in ``top``, slow)
-     - 24.5% (gains 0.909 and 3.187)
-     - 25.4% (gains 0.889 and 3.283)
+   * - function (span error in ``top``, tt / slow)
+     - 15.7% / 24.5%
+     - 16.4% / 25.4%
      - 18%
 
 - The slow corner gains most in ``transfer``. Its fine gain went from 3.19 to
@@ -202,8 +202,9 @@ and ``top --corner X``. The second cut's figures are from the whole CI run of
 - Power rose by 0.16 mW, a little more than the 0.14 mW of the diodes'
   current. Power was already over its limit, and this attempt takes it
   further away.
-- Ripple, settle, droop, stability, power-up and the pump bench's rows were
-  not run on this attempt.
+- ``top`` at the typical corner gave 1.046 and 3.680 mV/ps. ``top`` at the
+  fast corner, ripple, settle, droop, stability, power-up and the pump
+  bench's rows were not run on this attempt.
 
 Proposals outside these files
 -----------------------------
