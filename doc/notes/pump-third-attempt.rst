@@ -197,8 +197,9 @@ and ``top --corner X``. The second cut's figures are from the whole CI run of
 - At the slow corner the fine residual is scatter of up to 11 ps between
   neighbouring skews, against 3.5 ps at the typical corner.
 - The offset sigma fell from 12.2 to 7.7 ps. The buffer (3.24 mV, about
-  3.1 ps) and the pfd (1.4 ps) alone give about 3.4 ps, so the row cannot be
-  met by the pump's diodes however large they are made.
+  3.1 ps) and the pfd (1.4 ps) give about 3.4 ps together, which leaves the
+  pump about 3.4 ps at the present mean. The pump still carries about 6.9 ps,
+  and another halving would need four times the diodes' current.
 - Power rose by 0.16 mW, a little more than the 0.14 mW of the diodes'
   current. Power was already over its limit, and this attempt takes it
   further away.
@@ -209,8 +210,9 @@ and ``top --corner X``. The second cut's figures are from the whole CI run of
 Proposals outside these files
 -----------------------------
 
-- Idle legs. The rest of the wide residual still comes from the idle legs
-  (8.5 ps without them, against 7.1 ps with this attempt). Parking the idle
+- Idle legs. At the typical corner the wide samples still sit up to 7 ps
+  above the line between +20 and +140 ps, the shape that removing the idle
+  legs took away. Parking the idle
   legs' cascode gates was tried in the first cut and dumped charge on the
   bias lines at every change of range. A separate cascode line for legs 2 to
   4, driven to vddd (P) and vss (N) in the wide range through switches in
