@@ -9,14 +9,17 @@ XBUFFER vh vout vout ibuf vdda vss buffer
 * ESTIMATED WIRE LOADS
 * These leave once the pfd, pump and sampler are drawn and extracted. vx and
 * vh have none: the extracted sampler carries more wiring on them than these
-* estimates gave the whole nets. ibp, ibpc, ibn and ibnc have none either,
-* because the extracted pump carries their lines across all four legs.
+* estimates gave the whole nets.
 CWUP up vss 6f
 CWDN dn vss 6f
 CWDNB dnb vss 6f
 CWRST rst vss 8f
 CWTRK trk vss 8f
 CWFINE finel vss 6f
+CWBP ibp vss 5f
+CWBPC ibpc vss 5f
+CWBN ibn vss 5f
+CWBNC ibnc vss 5f
 CWBUF ibuf vss 5f
 CWOUT vout vss 10f
 
