@@ -36,6 +36,7 @@ test: $(VENV)/bin/pytest
 # Drawn blocks: GDS under build/layout, made by the scripts in layout/
 layout:
 	$(MAGIC) layout/sampler.tcl
+	$(MAGIC) layout/pfd.tcl
 
 # Picture of the drawn sampler for the docs
 layout-plot: layout
