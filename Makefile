@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all decks decks-check test check signoff layout layout-plot corners stretch capture crossings clean
+.PHONY: all decks decks-check test check signoff layout layout-plot pfd-plot corners stretch capture crossings clean
 
 # Whole circuit at the typical corner: held outputs and span error
 all: layout
@@ -38,9 +38,13 @@ layout:
 	$(MAGIC) layout/sampler.tcl
 	$(MAGIC) layout/pfd.tcl
 
-# Picture of the drawn sampler for the docs
+# Pictures of the drawn blocks for the docs
 layout-plot: layout
-	$(KLAYOUT_PYTHON) layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py sampler
+	$(KLAYOUT_PYTHON) layout/plot.py pfd
+
+pfd-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot.py pfd
 
 signoff: layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }

@@ -1,4 +1,4 @@
-"""Generates doc/sampler_layout.png from build/layout/sampler.gds."""
+"""Generates doc/BLOCK_layout.png from build/layout/BLOCK.gds."""
 
 import os
 import sys
@@ -6,19 +6,23 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-GDS = "build/layout/sampler.gds"
-PNG = "doc/sampler_layout.png"
-WIDTH, HEIGHT = 900, 620
+# Image size in pixels, by block
+SIZES = {"sampler": (900, 620), "pfd": (900, 300)}
 
 # Layers shown, by GDS layer and datatype: wells, diffusion, poly, li and metal1 to 4, MIM
 SHOWN = {(64, 20), (65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)}
 
 
-def main():
-    if not os.path.exists(GDS):
-        sys.exit(f"{GDS} is missing: run make layout first")
+def main(argv):
+    block = argv[1] if len(argv) > 1 else "sampler"
+    if block not in SIZES:
+        sys.exit(f"unknown block {block}: one of {', '.join(sorted(SIZES))}")
+    gds = f"build/layout/{block}.gds"
+    png = f"doc/{block}_layout.png"
+    if not os.path.exists(gds):
+        sys.exit(f"{gds} is missing: run make layout first")
     view = lay.LayoutView()
-    view.load_layout(GDS)
+    view.load_layout(gds)
     properties = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
     view.load_layer_props(properties)
 
@@ -36,9 +40,10 @@ def main():
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
-    view.save_image(PNG, WIDTH, HEIGHT)
-    print(f"wrote {PNG}, {os.path.getsize(PNG)} bytes")
+    width, height = SIZES[block]
+    view.save_image(png, width, height)
+    print(f"wrote {png}, {os.path.getsize(png)} bytes")
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv)

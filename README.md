@@ -69,7 +69,7 @@ make check    # builds the decks, runs the unit tests and `signoff run` on every
 
 The project needs `signoff`, the sign-off command installed on the design machines. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints. `.ci/run` installs what it uses and calls `make check`.
 
-`make layout` draws the sampler into `build/layout/sampler.gds` with Magic, and `make layout-plot` renders `doc/sampler_layout.png` from it; `make signoff` draws it first. Other targets: `make decks` regenerates the whole-circuit decks from `benches/make_decks.py`, `make corners` runs every bench at the three corners, `make stretch` runs the 500 MHz rows at the slow and fast corners, `make capture` holds skews beyond the range at every corner (capture range in the datasheet), and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (results in doc/crossings.rst).
+`make layout` draws the sampler and the pfd into `build/layout/` with Magic, and `make layout-plot` renders `doc/sampler_layout.png` and `doc/pfd_layout.png` from them (`make pfd-plot` renders the pfd alone); `make signoff` draws them first. Other targets: `make decks` regenerates the whole-circuit decks from `benches/make_decks.py`, `make corners` runs every bench at the three corners, `make stretch` runs the 500 MHz rows at the slow and fast corners, `make capture` holds skews beyond the range at every corner (capture range in the datasheet), and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (results in doc/crossings.rst).
 
 ## Layout of the project
 
