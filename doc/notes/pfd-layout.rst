@@ -351,3 +351,11 @@ With the extracted pfd and sampler, ``signoff sim signoff/ankjit.toml top
 because no pump pulse reaches vx. The span error read 99.97% against 18%
 (function_typ), where the schematic pfd gave 15.7% in the run of the
 README's results table.
+
+Planted fault
+-------------
+
+``tests/faults/master_clock_gate.patch`` wires the gate of the clocked
+pull-down in each master to mb instead of the clock. The [[fault]] in
+``signoff/pfd.toml`` rebuilds the GDS with ``make layout``, and LVS catches
+it.
