@@ -15,8 +15,8 @@ Floorplan
 ---------
 
 - Row 1 (bottom) holds the phase detector. The ref half runs from the left
-  edge to the clear driver in the middle: the phase-chain input stage, the
-  input buffer, the clock stage, the master, the slave, the output stages and
+  edge to the clear driver in the middle: the stage that starts the delay
+  chain (phasec), the input buffer, the clock stage, the master, the slave, the output stages and
   the clear gate. The meas half is the same sequence mirrored about the clear
   driver, device for device, with each meas net on its ref twin's track, so
   both paths have the same placement and wire lengths.
@@ -31,11 +31,11 @@ Floorplan
   strap at each end joins the two rows.
 
 Every device is a single finger with the generator's guard ring, at the
-schematic's size, so no model bin changes. NMOS sit on the vss rail and
-PMOS under the vddd rail, both aligned to a channel of metal2 tracks between
-them. Drains and sources leave sideways to lanes over the ring's sides, which
-reach the channel on metal1 from the NMOS and on metal3 from the PMOS, so the
-lanes of the two halves never meet. Tracks are packed from the left. clear,
+schematic's size, so no model bin changes. The NMOS sit below and the PMOS
+above a channel of metal2 tracks, aligned to it, and metal1 under the NMOS
+and over the PMOS reaches the rails. Drains and sources leave sideways to
+lanes over the ring's sides, which reach the channel on metal1 from the NMOS
+and on metal3 from the PMOS, so NMOS and PMOS lanes never meet. Tracks are packed from the left. clear,
 rsti, clearb, an empty track, up and dn have their own tracks in row 1,
 because they cross the axis, and clear and clearb, which switch in opposite
 directions, do not sit side by side.
