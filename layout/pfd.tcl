@@ -37,12 +37,13 @@ proc pin {name layer x y use} {
 }
 
 # PLACEMENT
-# Each row has NMOS on its vss rail, PMOS under its vddd rail and a channel of
-# metal2 tracks between them. Every device is a single finger with the
-# generator's guard ring. Its drain and source leave sideways to lanes over
-# the ring's sides, which reach the channel on metal1 from the NMOS and on
-# metal3 from the PMOS, so lanes of the two halves never meet.
-# Devices are only recorded here and drawn once the tracks are known.
+# Each row has a channel of metal2 tracks with the NMOS below and the PMOS
+# above, aligned to it, and metal1 under and over them reaches the rails.
+# Every device is a single finger with the generator's guard ring. Its drain
+# and source leave sideways to lanes over the ring's sides, which reach the
+# channel on metal1 from the NMOS and on metal3 from the PMOS, so NMOS and
+# PMOS lanes never meet. Devices are only recorded here and drawn once the
+# tracks are known.
 set row 1
 array set ncur {1 2.0 2 2.0}
 array set pcur {1 2.0 2 2.0}
@@ -53,7 +54,7 @@ set devices {}
 set feeds {}
 array set lanes {}
 
-proc lane {net x kind} {
+proc lane {net x} {
     if {$net in {vss vddd}} return
     lappend ::lanes($::row,$net) $x
 }
@@ -75,9 +76,9 @@ proc place {kind d g s w l} {
     }
     set offset [expr {$side * ($l / 2.0 + 0.79)}]
     lappend ::devices [list $::row $kind $x $w $l $d $g $s $side]
-    lane $d [expr {$x - $offset}] $kind
-    lane $g $x $kind
-    lane $s [expr {$x + $offset}] $kind
+    lane $d [expr {$x - $offset}]
+    lane $g $x
+    lane $s [expr {$x + $offset}]
 }
 proc nmos {d g s w {l 0.15}} { place n $d $g $s $w $l }
 proc pmos {d g s w {l 0.15}} { place p $d $g $s $w $l }
