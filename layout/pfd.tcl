@@ -11,7 +11,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# The kit's generators and via helpers read the box in internal units.
+# The kit's generators read the box in internal units.
 proc device {type x y args} {
     units internal
     set name [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$args]
@@ -20,13 +20,21 @@ proc device {type x y args} {
     getcell $name child 0 0 parent [um $x] [um $y]
 }
 
-array set cut {via1 0.26 via2 0.28 via3 0.32}
-proc via {kind x y} {
-    set half [expr {$::cut($kind) / 2.0}]
-    box [um [expr {$x - $half}]] [um [expr {$y - $half}]] [um [expr {$x + $half}]] [um [expr {$y + $half}]]
+# The kit's via1 helper widens metal1 to 0.36 um, too wide for lanes on a
+# 0.36 um pitch, so metal1 is widened along the lane and metal2 along the
+# track instead.
+proc via1 {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    box [um [expr {$x - 0.14}]] [um [expr {$y - 0.14}]] [um [expr {$x + 0.14}]] [um [expr {$y + 0.14}]]
     units internal
-    sky130::${kind}_draw
+    sky130::via2_draw
     units microns
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 }
 
 proc pin {name layer x y use} {
@@ -36,17 +44,23 @@ proc pin {name layer x y use} {
     port use $use
 }
 
+# GEOMETRY
+# Devices have no guard ring. The NMOS hang below the channel with their gate
+# contact on top, the PMOS stand above it with the gate contact below. Each
+# non-rail terminal rises or falls on a metal1 lane to its metal2 track: the
+# gate at the device centre, drain and source just beyond the gate contact.
+set pitch 0.36
+set trackpitch 0.46
+proc lane_offset {l} {
+    set pad [expr {$l > 0.3 ? $l / 2.0 - 0.02 : 0.145}]
+    return [expr {max($::pitch, $l / 2.0 + 0.22, $pad + 0.21)}]
+}
+proc device_span {l} { return [expr {max($l + 0.85, 2.0 * [lane_offset $l] + $::pitch)}] }
+
 # PLACEMENT
-# Each row has a channel of metal2 tracks with the NMOS below and the PMOS
-# above, aligned to it, and metal1 under and over them reaches the rails.
-# Every device is a single finger with the generator's guard ring. Its drain
-# and source leave sideways to lanes over the ring's sides, which reach the
-# channel on metal1 from the NMOS and on metal3 from the PMOS, so NMOS and
-# PMOS lanes never meet. Devices are only recorded here and drawn once the
-# tracks are known.
 set row 1
-array set ncur {1 2.0 2 2.0}
-array set pcur {1 2.0 2 2.0}
+array set ncur {1 0.0 2 0.0}
+array set pcur {1 0.0 2 0.0}
 set reserved {}
 set mirror 0
 set axis 0
@@ -54,14 +68,16 @@ set devices {}
 set feeds {}
 array set lanes {}
 
-proc lane {net x} {
+proc lane {net x side kind} {
     if {$net in {vss vddd}} return
-    lappend ::lanes($::row,$net) $x
+    lappend ::lanes($::row,$net) [list $x $side $kind]
 }
 
-proc place {kind d g s w l} {
+# left, gate and right are the nets at the device's left contact, gate and
+# right contact before any mirroring.
+proc place {kind left g right w l} {
     upvar #0 ${kind}cur cursor
-    set span [expr {$l + 2.4}]
+    set span [device_span $l]
     set start $cursor($::row)
     foreach gap $::reserved {
         lassign $gap from to
@@ -69,19 +85,18 @@ proc place {kind d g s w l} {
     }
     set cursor($::row) [expr {$start + $span}]
     set x [expr {$start + $span / 2.0}]
-    set side 1
     if {$::mirror} {
         set x [expr {2.0 * $::axis - $x}]
-        set side -1
+        lassign [list $right $left] left right
     }
-    set offset [expr {$side * ($l / 2.0 + 0.79)}]
-    lappend ::devices [list $::row $kind $x $w $l $d $g $s $side]
-    lane $d [expr {$x - $offset}]
-    lane $g $x
-    lane $s [expr {$x + $offset}]
+    set offset [lane_offset $l]
+    lappend ::devices [list $::row $kind $x $w $l $left $g $right]
+    lane $left [expr {$x - $offset}] $kind sd
+    lane $g $x $kind gate
+    lane $right [expr {$x + $offset}] $kind sd
 }
-proc nmos {d g s w {l 0.15}} { place n $d $g $s $w $l }
-proc pmos {d g s w {l 0.15}} { place p $d $g $s $w $l }
+proc nmos {left g right w {l 0.15}} { place n $left $g $right $w $l }
+proc pmos {left g right w {l 0.15}} { place p $left $g $right $w $l }
 
 proc align {} {
     set end [expr {max($::ncur($::row), $::pcur($::row))}]
@@ -89,20 +104,21 @@ proc align {} {
     set ::pcur($::row) $end
 }
 
-# A feed is an empty column in every row, where a metal4 line joins the
-# net's tracks in the rows listed.
+# A feed is a metal3 line that joins a net's tracks in two rows. Its column
+# is kept free of devices in every row, so no via1 sits under its via2.
 proc feed {net rows} {
     align
     set start $::ncur($::row)
-    lappend ::reserved [list $start [expr {$start + 1.0}]]
-    lappend ::feeds [list $net [expr {$start + 0.5}] $rows]
-    foreach r $rows { lappend ::lanes($r,$net) [expr {$start + 0.5}] }
-    set ::ncur($::row) [expr {$start + 1.0}]
-    set ::pcur($::row) [expr {$start + 1.0}]
+    lappend ::reserved [list $start [expr {$start + 0.6}]]
+    lappend ::feeds [list $net [expr {$start + 0.3}] $rows]
+    foreach r $rows { lappend ::lanes($r,$net) [list [expr {$start + 0.3}] f feed] }
+    set ::ncur($::row) [expr {$start + 0.6}]
+    set ::pcur($::row) $::ncur($::row)
 }
 
 # CELLS
-# Sizes as in spice/pfd.spice: NMOS width, PMOS width, length.
+# Sizes as in spice/pfd.spice: NMOS width, PMOS width, length. Outputs leave
+# on the right, so a chain of gates needs no lane across its own input.
 array set size {
     inv {0.42 0.84 0.15}
     inv2 {0.84 1.68 0.15}
@@ -115,29 +131,31 @@ array set size {
 
 proc gate {kind a y} {
     lassign $::size($kind) wn wp l
-    nmos $y $a vss $wn $l
-    pmos $y $a vddd $wp $l
+    nmos vss $a $y $wn $l
+    pmos vddd $a $y $wp $l
     align
 }
 
 proc nand2 {name a b y} {
     nmos $y $a $name.mid 1.68
-    nmos $name.mid $b vss 1.68
     pmos $y $a vddd 0.84
-    pmos $y $b vddd 0.84
+    nmos $name.mid $b vss 1.68
+    pmos vddd $b $y 0.84
     align
 }
 
 proc oai21 {name a b c y} {
     nmos $y $a $name.mid 0.84
-    nmos $y $b $name.mid 1.68
-    nmos $name.mid $c vss 1.68
-    pmos $name.top $a vddd 1.68
-    pmos $y $b $name.top 1.68
-    pmos $y $c vddd 0.84
+    pmos vddd $a $name.top 1.68
+    nmos $name.mid $b $y 1.68
+    pmos $name.top $b $y 1.68
+    nmos vss $c $name.mid 1.68
+    pmos vddd $c $y 0.84
     align
 }
 
+# The two transmission gates whose NMOS and PMOS gates would ask for the
+# opposite track order of ck and ckb are split over two columns.
 proc dff {name d ck q} {
     gate inv $ck $name.ckb
     nmos $d $name.ckb $name.m1 0.42
@@ -146,9 +164,11 @@ proc dff {name d ck q} {
     gate inv $name.m1 $name.m2
     gate inv $name.m2 $name.m3
     nmos $name.m3 $ck $name.m1 0.42
+    align
     pmos $name.m3 $name.ckb $name.m1 0.42
     align
     nmos $name.m2 $ck $name.s1 0.42
+    align
     pmos $name.m2 $name.ckb $name.s1 0.42
     align
     gate inv $name.s1 $q
@@ -159,40 +179,40 @@ proc dff {name d ck q} {
 }
 
 proc master {name ck mb r m} {
-    nmos $m $mb $name.mid 0.42
     nmos $name.mid $ck vss 0.42
-    nmos $m $r vss 3.36
     pmos $name.top $ck vddd 1.68
-    pmos $name.top $mb vddd 0.84
-    pmos $m $r $name.top 1.68
+    nmos $m $mb $name.mid 0.42
+    pmos vddd $mb $name.top 0.84
+    nmos vss $r $m 3.36
+    pmos $name.top $r $m 1.68
     align
 }
 
 proc slave {name ck m q rb qb} {
-    nmos $qb $ck $name.set 3.36
-    nmos $name.set $m vss 3.36
+    nmos $name.set $ck $qb 3.36
+    pmos $name.hold $ck $qb 0.42
+    nmos vss $m $name.set 3.36
+    pmos vddd $m $qb 5.04
     nmos $qb $q $name.keep 0.42
-    nmos $name.keep $rb vss 0.42
-    pmos $qb $m vddd 5.04
     pmos $name.hold $q vddd 0.42
-    pmos $qb $ck $name.hold 0.42
+    nmos $name.keep $rb vss 0.42
     align
 }
 
 proc clear {name a b c y} {
     nmos $y $a $name.mid 1.68
+    pmos vddd $a $name.top 0.84
     nmos $name.mid $b vss 1.68
-    nmos $y $c vss 0.42
-    pmos $name.top $a vddd 0.84
     pmos $name.top $b vddd 0.84
-    pmos $y $c $name.top 1.68
+    nmos vss $c $y 0.42
+    pmos $name.top $c $y 1.68
     align
 }
 
 # ROW 1, PHASE DETECTOR
 # The meas half is the ref half mirrored about the clear driver, device for
 # device, so both paths see the same wires.
-proc detector {side in inb ck phase m mb q qb out outbi outb clear_in other} {
+proc detector {side in inb ck phase m mb q qb out outbi outb other} {
     gate inv2 $in $phase
     gate inbuf $in $inb
     gate inv4 $inb $ck
@@ -207,24 +227,25 @@ proc detector {side in inb ck phase m mb q qb out outbi outb clear_in other} {
 }
 
 feed phasec {1 2}
-detector up ref refb refck phasec mup mupb qup qupb up upbi upb clearup dn
+detector up ref refb refck phasec mup mupb qup qupb up upbi upb dn
 feed rsti {1 2}
-set axis [expr {$ncur(1) + 1.2 + 0.075}]
+set axis [expr {$ncur(1) + [device_span 0.15] / 2.0}]
 set half [llength $devices]
 set mirror 1
-array set ncur {1 2.0}
-array set pcur {1 2.0}
-detector dn meas measb measck dummy mdn mdnb qdn qdnb dn dnbi dnb cleardn up
+array set ncur {1 0.0}
+array set pcur {1 0.0}
+detector dn meas measb measck dummy mdn mdnb qdn qdnb dn dnbi dnb up
 set mirror 0
-set ncur(1) [expr {$axis - 1.275}]
+set ncur(1) [expr {$axis - [device_span 0.15] / 2.0}]
 set pcur(1) $ncur(1)
 gate inv4 clearb clear
 
-# Pair every net of the meas half with its ref twin, device by device.
+# Pair every net of the meas half with its ref twin, device by device. A
+# mirrored device has its contacts swapped.
 array set twin {}
 for {set i 0} {$i < $half} {incr i} {
-    foreach k {5 6 7} {
-        set twin([lindex $devices [expr {$half + $i}] $k]) [lindex $devices $i $k]
+    foreach {k j} {5 7 6 6 7 5} {
+        set twin([lindex $devices [expr {$half + $i}] $k]) [lindex $devices $i $j]
     }
 }
 
@@ -232,8 +253,9 @@ for {set i 0} {$i < $half} {incr i} {
 # The hold register sits left of the phasec feed, so that the chain starts
 # at the feed and early stays short.
 set row 2
-array set ncur {2 -26.05}
-array set pcur {2 -26.05}
+set start [expr {[lindex $feeds 0 1] - 0.3 - 13 * [device_span 0.15]}]
+array set ncur [list 2 $start]
+array set pcur [list 2 $start]
 gate inv hold holdb
 gate inv holdb holdi
 dff hr holdi early heldnext
@@ -258,53 +280,122 @@ gate inv finelq finelb
 gate inv2 finelb finel
 
 # TRACKS
-# Tracks are packed from the left in each channel. The nets that cross the
-# axis have their own tracks, and each meas net takes its ref twin's track.
+set ports {ref meas up dn dnb hold fine rst trk finel}
+set own {up dn clear clearb rsti}
+
+proc positions {r net} {
+    set xs {}
+    foreach entry $::lanes($r,$net) { lappend xs [lindex $entry 0] }
+    return [lsort -real -unique $xs]
+}
+
+# A net whose lanes are neighbours, with no other lane between or beside
+# them, is joined by a metal1 jumper in the channel and takes no track.
+proc local {r net} {
+    if {$net in $::ports} { return 0 }
+    set xs [positions $r $net]
+    if {[lindex $xs end] - [lindex $xs 0] > 3.0} { return 0 }
+    foreach entry $::lanes($r,$net) { if {[lindex $entry 1] eq "f"} { return 0 } }
+    foreach key [array names ::lanes $r,*] {
+        if {$key eq "$r,$net"} continue
+        foreach entry $::lanes($key) {
+            set x [lindex $entry 0]
+            if {[lindex $entry 1] ne "f" && $x > [lindex $xs 0] - 0.3 && $x < [lindex $xs end] + 0.3} { return 0 }
+        }
+    }
+    return 1
+}
+
+proc needs_track {r net} {
+    if {![info exists ::needed($r,$net)]} {
+        set ::needed($r,$net) [expr {![local $r $net]}]
+    }
+    return $::needed($r,$net)
+}
+
 proc span {r net} {
-    set xs [lsort -real $::lanes($r,$net)]
-    return [list [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}]]
+    set xs [positions $r $net]
+    set from [expr {[lindex $xs 0] - 0.25}]
+    return [list $from [expr {max([lindex $xs end] + 0.25, $from + 0.7)}]]
 }
 
-proc pack {r fixed} {
-    set ends {}
-    foreach net $fixed {
-        set ::track($r,$net) [llength $ends]
-        lappend ends 1e9
-    }
-    set order {}
-    foreach key [array names ::lanes $r,*] {
-        set net [string range $key [string length $r,] end]
-        if {$net in $fixed || [info exists ::twin($net)]} continue
-        lappend order [list [lindex [span $r $net] 0] $net]
-    }
-    foreach item [lsort -real -index 0 $order] {
-        lassign $item from net
-        set found -1
-        for {set t 0} {$t < [llength $ends]} {incr t} {
-            if {[lindex $ends $t] + 0.6 < $from} { set found $t; break }
-        }
-        if {$found < 0} {
-            set found [llength $ends]
-            lappend ends 0
-        }
-        lset ends $found [lindex [span $r $net] 1]
-        set ::track($r,$net) $found
-    }
-    foreach key [array names ::lanes $r,*] {
-        set net [string range $key [string length $r,] end]
-        if {[info exists ::twin($net)] && $net ni $fixed} {
-            set ::track($r,$net) $::track($r,$::twin($net))
-        }
-    }
-    return [llength $ends]
+proc group {net} {
+    if {$net in $::own || ![info exists ::twin($net)]} { return $net }
+    return $::twin($net)
 }
 
-# clear and clearb switch in opposite directions, so rsti and an empty track
-# keep them apart from each other and from up.
-set tracks(1) [pack 1 {clear rsti clearb - up dn}]
-array unset twin
-array set twin {}
-set tracks(2) [pack 2 {}]
+# Tracks are filled from the NMOS side. Where an NMOS lane and a PMOS lane of
+# different nets would meet, the PMOS net must take a higher track. The
+# groups are packed left edge first, each once all the groups it must clear
+# have a lower track.
+proc pack {r} {
+    array set spans {}
+    array set below {}
+    foreach key [array names ::lanes $r,*] {
+        set net [string range $key [string length $r,] end]
+        if {![needs_track $r $net]} continue
+        set g [group $net]
+        lappend spans($g) [span $r $net]
+        if {![info exists below($g)]} { set below($g) {} }
+    }
+    foreach nkey [array names ::lanes $r,*] {
+        set nnet [string range $nkey [string length $r,] end]
+        foreach nentry $::lanes($nkey) {
+            lassign $nentry xn side
+            if {$side ne "n"} continue
+            foreach pkey [array names ::lanes $r,*] {
+                set pnet [string range $pkey [string length $r,] end]
+                foreach pentry $::lanes($pkey) {
+                    lassign $pentry xp pside
+                    if {$pside ne "p" || abs($xp - $xn) > $::pitch - 0.001} continue
+                    if {$pnet eq $nnet} {
+                        if {abs($xp - $xn) > 0.001} { error "$nnet has lanes [um $xn] and [um $xp] too close" }
+                        continue
+                    }
+                    if {![info exists spans([group $pnet])] || ![info exists spans([group $nnet])]} {
+                        error "$nnet and $pnet meet at [um $xn] in row $r, one without a track"
+                    }
+                    lappend below([group $pnet]) [group $nnet]
+                }
+            }
+        }
+    }
+    set left [array names spans]
+    set t 0
+    while {[llength $left]} {
+        set ready {}
+        foreach g $left {
+            set free 1
+            foreach b $below($g) {
+                if {![info exists ::track($r,$b)] || $::track($r,$b) >= $t} { set free 0; break }
+            }
+            if {$free} {
+                lappend ready [list [tcl::mathfunc::min {*}[lmap s $spans($g) {lindex $s 0}]] $g]
+            }
+        }
+        set taken {}
+        foreach item [lsort -real -index 0 $ready] {
+            set g [lindex $item 1]
+            set clash 0
+            foreach s $spans($g) {
+                foreach u $taken {
+                    if {[lindex $s 0] < [lindex $u 1] + 0.3 && [lindex $u 0] < [lindex $s 1] + 0.3} { set clash 1 }
+                }
+            }
+            if {$clash} continue
+            set ::track($r,$g) $t
+            lappend taken {*}$spans($g)
+            set left [lsearch -all -inline -not -exact $left $g]
+        }
+        if {![llength $taken]} { error "row $r: the track order of [join $left] is circular" }
+        incr t
+    }
+    return $t
+}
+
+set tracks(1) [pack 1]
+set tracks(2) [pack 2]
+puts "tracks: row 1 $tracks(1), row 2 $tracks(2)"
 
 # Row heights from the widest devices and the track count
 set base 0.0
@@ -315,121 +406,165 @@ foreach r {1 2} {
         if {$dr == $r} { set widest($kind) [expr {max($widest($kind), $w)}] }
     }
     set vss_y($r) $base
-    set channel($r) [expr {$base + $widest(n) + 1.365}]
-    set vdd_y($r) [expr {$channel($r) + 0.6 * ($tracks($r) - 1) + 1.6 + $widest(p)}]
-    set ntop($r) [expr {$base + $widest(n) + 0.63}]
-    set pbottom($r) [expr {$vdd_y($r) - $widest(p) - 0.655}]
-    set base [expr {$vdd_y($r) + 2.5}]
+    set ntop($r) [expr {$base + $widest(n) + 0.6}]
+    set channel($r) [expr {$ntop($r) + 0.7}]
+    set pbottom($r) [expr {$channel($r) + $trackpitch * ($tracks($r) - 1) + 0.75}]
+    set vdd_y($r) [expr {$pbottom($r) + $widest(p) + 0.6}]
+    set base [expr {$vdd_y($r) + 1.3}]
 }
-proc track_y {r net} { return [expr {$::channel($r) + 0.6 * $::track($r,$net)}] }
+proc track_y {r net} { return [expr {$::channel($r) + $::trackpitch * $::track($r,[group $net])}] }
 
 # DEVICES
+# Drain and source stay on local interconnect along the device, which keeps
+# the coupling across the gate low, and one contact at the channel end joins
+# a terminal to its lane. Rail terminals are joined at the rail end.
 foreach dev $devices {
-    lassign $dev r kind x w l d g s side
-    set strip [expr {$side * ($l / 2.0 + 0.145)}]
-    set offset [expr {$side * ($l / 2.0 + 0.79)}]
+    lassign $dev r kind x w l left g right
+    set offset [lane_offset $l]
+    foreach {net sign} [list $left -1 $right 1] {
+        set strip [expr {$x + $sign * ($l / 2.0 + 0.22)}]
+        if {$kind eq "n"} {
+            set near [expr {$ntop($r) - 0.145}]
+            set far [expr {$ntop($r) - $w + 0.145}]
+        } else {
+            set near [expr {$pbottom($r) + 0.145}]
+            set far [expr {$pbottom($r) + $w - 0.145}]
+        }
+        if {$net in {vss vddd}} {
+            rect viali [expr {$strip - 0.085}] [expr {$far - 0.085}] [expr {$strip + 0.085}] [expr {$far + 0.085}]
+            set rail [expr {$kind eq "n" ? $vss_y($r) : $vdd_y($r)}]
+            rect metal1 [expr {$strip - 0.115}] $rail [expr {$strip + 0.115}] [expr {$far + ($kind eq "n" ? 0.145 : -0.145)}]
+            continue
+        }
+        rect viali [expr {$strip - 0.085}] [expr {$near - 0.085}] [expr {$strip + 0.085}] [expr {$near + 0.085}]
+        set inner [expr {$strip - $sign * 0.115}]
+        set outer [expr {$x + $sign * max($offset + 0.07, $l / 2.0 + 0.335)}]
+        if {$kind eq "n"} {
+            rect metal1 $inner [expr {$ntop($r) - 0.3}] $outer $ntop($r)
+        } else {
+            rect metal1 $inner $pbottom($r) $outer [expr {$pbottom($r) + 0.3}]
+        }
+    }
     if {$kind eq "n"} {
-        set y [expr {$ntop($r) - $w / 2.0}]
-        device nfet_01v8 $x $y w $w l $l nf 1 botc 0 viagb 100
-        rect metal1 [expr {$x - $l / 2.0 - 0.69}] $vss_y($r) [expr {$x + $l / 2.0 + 0.69}] [expr {$y - $w / 2.0 - 0.63}]
-        set middle [expr {$y - 0.155}]
-        foreach {net sign} [list $d -1 $s 1] {
-            set xs [expr {$x + $sign * $strip}]
-            set xl [expr {$x + $sign * $offset}]
-            if {$net eq "vss"} {
-                rect metal1 [expr {$xs - 0.115}] $vss_y($r) [expr {$xs + 0.115}] $middle
-                continue
-            }
-            set ty [track_y $r $net]
-            rect metal1 $xs [expr {$middle - 0.115}] $xl [expr {$middle + 0.115}]
-            rect metal1 [expr {$xl - 0.115}] [expr {$middle - 0.115}] [expr {$xl + 0.115}] [expr {$ty + 0.13}]
-            via via1 $xl $ty
-        }
-        set ty [track_y $r $g]
-        rect metal1 [expr {$x - 0.145}] [expr {$y + $w / 2.0 + 0.005}] [expr {$x + 0.145}] [expr {$ty + 0.13}]
-        via via1 $x $ty
+        device nfet_01v8 $x [expr {$ntop($r) - $w / 2.0 + 0.155}] w $w l $l nf 1 guard 0 topc 1 botc 0 viagt 100 viasrc 0 viadrn 0
     } else {
-        set y [expr {$pbottom($r) + $w / 2.0}]
-        device pfet_01v8 $x $y w $w l $l nf 1 topc 0 viagt 100
-        rect metal1 [expr {$x - $l / 2.0 - 0.69}] [expr {$y + $w / 2.0 + 0.655}] [expr {$x + $l / 2.0 + 0.69}] $vdd_y($r)
-        set middle [expr {$y + 0.18}]
-        foreach {net sign} [list $d -1 $s 1] {
-            set xs [expr {$x + $sign * $strip}]
-            set xl [expr {$x + $sign * $offset}]
-            if {$net eq "vddd"} {
-                rect metal1 [expr {$xs - 0.115}] $middle [expr {$xs + 0.115}] $vdd_y($r)
-                continue
+        device pfet_01v8 $x [expr {$pbottom($r) + $w / 2.0 - 0.18}] w $w l $l nf 1 guard 0 topc 0 botc 1 viagb 100 viasrc 0 viadrn 0
+    }
+}
+
+# LANES
+# A lane runs from its terminal to its track, or straight across the channel
+# where the NMOS and PMOS terminals in one column share the net.
+foreach key [array names lanes] {
+    lassign [split $key ,] r
+    set net [string range $key [string length $r,] end]
+    set routed [needs_track $r $net]
+    set sides {}
+    foreach entry $lanes($key) { lappend sides [lindex $entry 1] }
+    if {"p" ni $sides} {
+        set jumper [expr {$ntop($r) + 0.6}]
+    } elseif {"n" ni $sides} {
+        set jumper [expr {$pbottom($r) - 0.6}]
+    } else {
+        set jumper [expr {($ntop($r) + $pbottom($r)) / 2.0}]
+    }
+    set xs [positions $r $net]
+    foreach x $xs {
+        set ys {}
+        set metal 0
+        foreach entry $lanes($key) {
+            lassign $entry ex side kind
+            if {abs($ex - $x) > 0.001 || $side eq "f"} continue
+            set metal 1
+            switch $side,$kind {
+                n,sd { lappend ys [expr {$ntop($r) - 0.1}] }
+                n,gate { lappend ys [expr {$ntop($r) + 0.2}] }
+                p,sd { lappend ys [expr {$pbottom($r) + 0.1}] }
+                p,gate { lappend ys [expr {$pbottom($r) - 0.25}] }
             }
-            set ty [track_y $r $net]
-            rect metal1 $xs [expr {$middle - 0.115}] $xl [expr {$middle + 0.115}]
-            via via1 $xl $middle
-            via via2 $xl $middle
-            rect metal3 [expr {$xl - 0.15}] $ty [expr {$xl + 0.15}] $middle
-            via via2 $xl $ty
         }
-        set ty [track_y $r $g]
-        set yg [expr {$y - $w / 2.0 - 0.14}]
-        via via1 $x $yg
-        via via2 $x $yg
-        rect metal3 [expr {$x - 0.15}] $ty [expr {$x + 0.15}] $yg
-        via via2 $x $ty
+        if {!$metal} continue
+        if {$routed} {
+            set ty [track_y $r $net]
+            lappend ys [expr {$ty - 0.13}] [expr {$ty + 0.13}]
+            via1 $x $ty
+        } elseif {[llength $xs] > 1} {
+            lappend ys [expr {$jumper - 0.07}] [expr {$jumper + 0.07}]
+        }
+        rect metal1 [expr {$x - 0.07}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.07}] [tcl::mathfunc::max {*}$ys]
+    }
+    if {!$routed && [llength $xs] > 1} {
+        rect metal1 [expr {[lindex $xs 0] - 0.07}] [expr {$jumper - 0.07}] [expr {[lindex $xs end] + 0.07}] [expr {$jumper + 0.07}]
     }
 }
 
 # channel tracks on metal2
+# Vias of one net on neighbouring lanes share their pads.
 foreach key [array names lanes] {
     lassign [split $key ,] r
     set net [string range $key [string length $r,] end]
+    if {![needs_track $r $net]} continue
     lassign [span $r $net] from to
     set ty [track_y $r $net]
-    rect metal2 $from [expr {$ty - 0.15}] $to [expr {$ty + 0.15}]
+    rect metal2 $from [expr {$ty - 0.07}] $to [expr {$ty + 0.07}]
+    set xs [positions $r $net]
+    for {set i 1} {$i < [llength $xs]} {incr i} {
+        set x1 [lindex $xs [expr {$i - 1}]]
+        set x2 [lindex $xs $i]
+        if {$x2 - $x1 > 0.5} continue
+        rect metal1 [expr {$x1 - 0.13}] [expr {$ty - 0.16}] [expr {$x2 + 0.13}] [expr {$ty + 0.16}]
+        rect metal2 [expr {$x1 - 0.16}] [expr {$ty - 0.13}] [expr {$x2 + 0.16}] [expr {$ty + 0.13}]
+    }
 }
 
-# feeds between the rows on metal4
+# feeds between the rows on metal3
 foreach item $feeds {
     lassign $item net x rows
     set ys {}
     foreach r $rows {
         set ty [track_y $r $net]
-        via via2 $x $ty
-        via via3 $x $ty
-        rect metal3 [expr {$x - 0.25}] [expr {$ty - 0.25}] [expr {$x + 0.25}] [expr {$ty + 0.25}]
+        via2 $x $ty
         lappend ys $ty
     }
-    rect metal4 [expr {$x - 0.2}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.2}] [tcl::mathfunc::max {*}$ys]
+    rect metal3 [expr {$x - 0.15}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.15}] [tcl::mathfunc::max {*}$ys]
 }
 
-# RAILS AND WELLS
+# RAILS, TAPS AND WELLS
 # vss rails reach further left and vddd rails further right, so one metal1
-# strap at each end joins the rows without crossing the other rail.
-set left 0
-set right 0
+# strap at each end joins the rows without crossing the other rail. A tap
+# strip runs under every rail.
+set left 1e9
+set right -1e9
 foreach dev $devices {
-    set left [expr {min($left, [lindex $dev 2] - 2.0)}]
-    set right [expr {max($right, [lindex $dev 2] + 2.0)}]
+    set left [expr {min($left, [lindex $dev 2] - 1.0)}]
+    set right [expr {max($right, [lindex $dev 2] + 1.0)}]
 }
-foreach r {1 2} {
-    rect metal1 [expr {$left - 1.0}] [expr {$vss_y($r) - 0.3}] [expr {$right + 1.0}] [expr {$vss_y($r) + 0.115}]
-    rect metal1 [expr {$left + 1.0}] [expr {$vdd_y($r) - 0.115}] [expr {$right + 3.0}] [expr {$vdd_y($r) + 0.3}]
-    set low 1e9; set from 1e9; set to -1e9
-    foreach dev $devices {
-        lassign $dev dr kind x w l
-        if {$dr != $r || $kind ne "p"} continue
-        set low [expr {min($low, $pbottom($r) - 0.92)}]
-        set from [expr {min($from, $x - $l / 2.0 - 0.98)}]
-        set to [expr {max($to, $x + $l / 2.0 + 0.98)}]
+
+proc tap {kind x1 x2 y} {
+    rect ${kind}subdiff $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    rect locali [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
+    for {set x [expr {$x1 + 0.12}]} {$x + 0.17 <= $x2 - 0.12} {set x [expr {$x + 0.5}]} {
+        rect ${kind}sc $x [expr {$y - 0.085}] [expr {$x + 0.17}] [expr {$y + 0.085}]
+        rect viali $x [expr {$y - 0.085}] [expr {$x + 0.17}] [expr {$y + 0.085}]
     }
-    rect nwell $from $low $to [expr {$vdd_y($r) + 0.265}]
 }
-rect metal1 [expr {$left - 1.0}] [expr {$vss_y(1) - 0.3}] [expr {$left - 0.5}] $vss_y(2)
-rect metal1 [expr {$right + 2.5}] $vdd_y(1) [expr {$right + 3.0}] [expr {$vdd_y(2) + 0.3}]
+
+foreach r {1 2} {
+    rect metal1 [expr {$left - 1.0}] [expr {$vss_y($r) - 0.24}] $right [expr {$vss_y($r) + 0.24}]
+    rect metal1 $left [expr {$vdd_y($r) - 0.24}] [expr {$right + 1.0}] [expr {$vdd_y($r) + 0.24}]
+    tap p $left $right $vss_y($r)
+    tap n $left $right $vdd_y($r)
+    rect nwell [expr {$left - 0.3}] [expr {$pbottom($r) - 0.6}] [expr {$right + 0.3}] [expr {$vdd_y($r) + 0.5}]
+}
+rect metal1 [expr {$left - 1.0}] [expr {$vss_y(1) - 0.24}] [expr {$left - 0.52}] $vss_y(2)
+rect metal1 [expr {$right + 0.52}] $vdd_y(1) [expr {$right + 1.0}] [expr {$vdd_y(2) + 0.24}]
 
 # PORTS
 foreach {net r} {ref 1 meas 1 up 1 dn 1 dnb 1 hold 2 fine 2 rst 2 trk 2 finel 2} {
     pin $net metal2 [expr {[lindex [span $r $net] 0] + 0.03}] [track_y $r $net] signal
 }
-pin vddd metal1 [expr {$right + 2.75}] $vdd_y(1) power
-pin vss metal1 [expr {$left - 0.75}] $vss_y(1) ground
+pin vddd metal1 [expr {$right + 0.76}] $vdd_y(1) power
+pin vss metal1 [expr {$left - 0.76}] $vss_y(1) ground
 
 # OUTPUT
 select top cell
