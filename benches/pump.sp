@@ -123,8 +123,8 @@ vss vss 0 0
 * OUTPUT STAGE OF THE PFD
 * Sizes of pfd_drive in spice/pfd.spice, which drives up and dn.
 .subckt bench_drive a y vddd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
-xp y a vddd vddd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+xp y a vddd vddd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
 .ends
 
 * Sizes of pfd_inv4 and pfd_drive_b, which take dnb from qdnb.

@@ -123,10 +123,12 @@ array set size {
     inv {0.42 0.84 0.15}
     inv2 {0.84 1.68 0.15}
     inv4 {1.68 3.36 0.15}
-    drive {4.2 5.04 0.15}
+    inv8 {3.36 6.72 0.15}
+    inv12 {5.04 10.08 0.15}
+    drive {6.72 8.4 0.15}
     drive_b {2.8 8 0.15}
     inbuf {3.36 6.72 0.3}
-    slow {0.42 0.84 0.85}
+    slow {0.42 0.84 0.5}
 }
 
 proc gate {kind a y} {
@@ -137,19 +139,19 @@ proc gate {kind a y} {
 }
 
 proc nand2 {name a b y} {
-    nmos $y $a $name.mid 1.68
-    pmos $y $a vddd 0.84
-    nmos $name.mid $b vss 1.68
-    pmos vddd $b $y 0.84
+    nmos $y $a $name.mid 3.36
+    pmos $y $a vddd 1.68
+    nmos $name.mid $b vss 3.36
+    pmos vddd $b $y 1.68
     align
 }
 
 proc oai21 {name a b c y} {
     nmos $y $a $name.mid 0.84
     pmos vddd $a $name.top 1.68
-    nmos $name.mid $b $y 1.68
+    nmos $name.mid $b $y 3.36
     pmos $name.top $b $y 1.68
-    nmos vss $c $name.mid 1.68
+    nmos vss $c $name.mid 3.36
     pmos vddd $c $y 0.84
     align
 }
@@ -180,11 +182,11 @@ proc dff {name d ck q} {
 
 proc master {name ck mb r m} {
     nmos $name.mid $ck vss 0.42
-    pmos $name.top $ck vddd 1.68
+    pmos $name.top $ck vddd 3.36
     nmos $m $mb $name.mid 0.42
     pmos vddd $mb $name.top 0.84
-    nmos vss $r $m 3.36
-    pmos $name.top $r $m 1.68
+    nmos vss $r $m 5.04
+    pmos $name.top $r $m 3.36
     align
 }
 
@@ -192,7 +194,7 @@ proc slave {name ck m q rb qb} {
     nmos $name.set $ck $qb 3.36
     pmos $name.hold $ck $qb 0.42
     nmos vss $m $name.set 3.36
-    pmos vddd $m $qb 5.04
+    pmos vddd $m $qb 8.4
     nmos $qb $q $name.keep 0.42
     pmos $name.hold $q vddd 0.42
     nmos $name.keep $rb vss 0.42
@@ -200,12 +202,12 @@ proc slave {name ck m q rb qb} {
 }
 
 proc clear {name a b c y} {
-    nmos $y $a $name.mid 1.68
-    pmos vddd $a $name.top 0.84
-    nmos $name.mid $b vss 1.68
-    pmos $name.top $b vddd 0.84
+    nmos $y $a $name.mid 3.36
+    pmos vddd $a $name.top 1.68
+    nmos $name.mid $b vss 3.36
+    pmos $name.top $b vddd 1.68
     nmos vss $c $y 0.42
-    pmos $name.top $c $y 1.68
+    pmos $name.top $c $y 3.36
     align
 }
 
@@ -213,7 +215,7 @@ proc clear {name a b c y} {
 # The meas half is the ref half mirrored about the clear driver, device for
 # device, so both paths see the same wires.
 proc detector {side in inb ck phase m mb q qb out outbi outb other} {
-    gate inv2 $in $phase
+    gate inv4 $in $phase
     gate inbuf $in $inb
     gate inv4 $inb $ck
     master ma$side $ck $mb clear $m
@@ -238,7 +240,7 @@ detector dn meas measb measck dummy mdn mdnb qdn qdnb dn dnbi dnb up
 set mirror 0
 set ncur(1) [expr {$axis - [device_span 0.15] / 2.0}]
 set pcur(1) $ncur(1)
-gate inv4 clearb clear
+gate inv12 clearb clear
 
 # Pair every net of the meas half with its ref twin, device by device. A
 # mirrored device has its contacts swapped.
@@ -259,18 +261,18 @@ array set pcur [list 2 $start]
 gate inv hold holdb
 gate inv holdb holdi
 dff hr holdi early heldnext
-gate inv2 phasec early
-gate inv2 early phasebb
+gate inv4 phasec early
+gate inv8 early phasebb
 gate slow early chain3
 gate slow chain3 chain4
 gate inv chain4 chain5
-gate inv chain5 phasea
+gate inv2 chain5 phasea
 gate inv phasea phaseab
 nand2 rn phasea phasec rstb
-gate inv4 rstb rst
-gate inv2 rstb rsti
+gate inv8 rstb rst
+gate inv4 rstb rsti
 oai21 tg phaseab phasebb heldb trkb
-gate inv4 trkb trk
+gate inv8 trkb trk
 dff hl heldnext phasea held
 gate inv held heldb
 gate inv fine fineb

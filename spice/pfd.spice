@@ -15,11 +15,21 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94
 xp y a vddd vddd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ twice n for equal edges
 .ends
 
+.subckt pfd_inv8 a y vddd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ drives a long extracted net
+xp y a vddd vddd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ twice n for equal edges
+.ends
+
+.subckt pfd_inv12 a y vddd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ clear into both masters
+xp y a vddd vddd sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.9232 as=2.9232 pd=20.74 ps=20.74 $ twice n for equal edges
+.ends
+
 * Drives up or dn into four pump drivers. The edge must settle well inside
 * the reset pulse, or the later of the two pulses comes out short.
 .subckt pfd_drive a y vddd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ wide for a matched falling edge
-xp y a vddd vddd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ 15 fF settled within 70 ps
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ ends the reset pulse
+xp y a vddd vddd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ settles up and dn under the clear gates and wiring
 .ends
 
 * Drives dnb, whose pump pulse starts on a falling edge and ends on a rising
@@ -40,22 +50,22 @@ xp y a vddd vddd sky130_fd_pr__pfet_01v8 w=6.72 l=0.3 ad=1.9488 as=1.9488 pd=14.
 .ends
 
 .subckt pfd_slow a y vddd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.85 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the chain delay
-xp y a vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.85 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n for equal edges
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the chain delay
+xp y a vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n for equal edges
 .ends
 
 .subckt pfd_nand2 a b y vddd vss
-xna y a mid vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ stack of two, rst rise is timed
-xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ stack of two, rst rise is timed
-xpa y a vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-xpb y b vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
+xna y a mid vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ stack of two, rst rise is timed
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ stack of two, rst rise is timed
+xpa y a vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ rst falls with phasea
+xpb y b vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ rst falls with phasea
 .ends
 
 * y = not((a or b) and c)
 .subckt pfd_oai21 a b c y vddd vss
 xna y a mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two
-xnb y b mid vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ stack of two, trk rise is timed
-xnc mid c vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ stack of two, trk rise is timed
+xnb y b mid vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ stack of two, trk rise is timed
+xnc mid c vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ stack of two, trk rise is timed
 xpa top a vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ stack of two
 xpb y b top vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ stack of two
 xpc y c vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
@@ -95,10 +105,10 @@ xpsk s3 ck s1 vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 .subckt pfd_master ck mb r m vddd vss
 xnm m mb mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds only
 xnc mid ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds only
-xnr m r vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ clear edge into 15 fF of slave gates
-xpc top ck vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ stack of two, arms m after rst
+xnr m r vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ clear edge into the slave gates and m's wiring
+xpc top ck vddd vddd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ stack of two, arms m after rst
 xpm top mb vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds only
-xpr m r top vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ stack of two, arms m after rst
+xpr m r top vddd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ stack of two, arms m after rst
 .ends
 
 * qb = not(ck and m or q and rb)
@@ -107,19 +117,19 @@ xnc qb ck set vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7
 xnm set m vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ stack of two, settles qb within 60 ps
 xnq qb q keep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds only
 xnr keep rb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds only
-xpm qb m vddd vddd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ clear edge into the output stage
+xpm qb m vddd vddd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ clear edge into the output stage
 xpq hold q vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds only
 xpc qb ck hold vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds only
 .ends
 
 * Clear, y = not(a and b or c), low while both outputs are high or rst is high
 .subckt pfd_clear a b c y vddd vss
-xna y a mid vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ stack of two, part of the reset pulse
-xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ stack of two, part of the reset pulse
+xna y a mid vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ stack of two, part of the reset pulse
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ stack of two, part of the reset pulse
 xnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rst is not timed
-xpa top a vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ in parallel with xpb after rst
-xpb top b vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ in parallel with xpa after rst
-xpc y c top vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ stack of two, release after rst
+xpa top a vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ in parallel with xpb after rst
+xpb top b vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ in parallel with xpa after rst
+xpc y c top vddd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ stack of two, release after rst
 .ends
 
 .subckt pfd ref meas hold fine up dn dnb rst trk finel vddd vss
@@ -130,10 +140,10 @@ xpc y c top vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.
 * on ref, so meas carries an equal dummy stage.
 xrefin ref refb vddd vss pfd_inbuf
 xrefck refb refck vddd vss pfd_inv4
-xrefphase ref phasec vddd vss pfd_inv2
+xrefphase ref phasec vddd vss pfd_inv4
 xmeasin meas measb vddd vss pfd_inbuf
 xmeasck measb measck vddd vss pfd_inv4
-xmeasdummy meas dummy vddd vss pfd_inv2
+xmeasdummy meas dummy vddd vss pfd_inv4
 
 xholdin hold holdb vddd vss pfd_inv
 xholdbuf holdb holdi vddd vss pfd_inv
@@ -168,22 +178,22 @@ xupbout upbi upb vddd vss pfd_drive_b
 * equal loads and put the later edge on the same stack position for both.
 xclearup up dn rsti clearb vddd vss pfd_clear
 xcleardn dn up rsti clearb vddd vss pfd_clear
-xclear clearb clear vddd vss pfd_inv4
+xclear clearb clear vddd vss pfd_inv12
 
 * DELAY CHAIN
 * phasec carries not C, phasebb not B and phaseab not A.
-xchain1 phasec early vddd vss pfd_inv2
-xchain2 early phasebb vddd vss pfd_inv2
+xchain1 phasec early vddd vss pfd_inv4
+xchain2 early phasebb vddd vss pfd_inv8
 xchain3 early chain3 vddd vss pfd_slow
 xchain4 chain3 chain4 vddd vss pfd_slow
 xchain5 chain4 chain5 vddd vss pfd_inv
-xchain6 chain5 phasea vddd vss pfd_inv
+xchain6 chain5 phasea vddd vss pfd_inv2
 xchain7 phasea phaseab vddd vss pfd_inv
 
 * rst = A and not C
 xrstn phasea phasec rstb vddd vss pfd_nand2
-xrstout rstb rst vddd vss pfd_inv4
-xrstint rstb rsti vddd vss pfd_inv2
+xrstout rstb rst vddd vss pfd_inv8
+xrstint rstb rsti vddd vss pfd_inv4
 
 * HOLD REGISTER
 xholdreg holdi early heldnext vddd vss pfd_dff
@@ -192,7 +202,7 @@ xheldb held heldb vddd vss pfd_inv
 
 * trk = not(A and B) and not held
 xtrkg phaseab phasebb heldb trkb vddd vss pfd_oai21
-xtrkout trkb trk vddd vss pfd_inv4
+xtrkout trkb trk vddd vss pfd_inv8
 
 * RANGE LATCH
 xfinereg finei rsti finelq vddd vss pfd_dff
