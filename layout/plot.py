@@ -7,7 +7,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 # Image size in pixels, by block
-SIZES = {"sampler": (900, 620), "pfd": (900, 300)}
+SIZES = {"sampler": (900, 620), "pfd": (900, 570)}
 
 # Layers shown, by GDS layer and datatype: wells, diffusion, poly, li and metal1 to 4, MIM
 SHOWN = {(64, 20), (65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)}

@@ -2,12 +2,13 @@ PFD layout
 ==========
 
 The pfd is drawn by ``layout/pfd.tcl``, a batch Magic script that places the
-kit's device generators and paints the wiring between them. ``make layout``
-writes ``build/layout/pfd.gds``, and ``make pfd-plot`` draws
-``doc/pfd_layout.png`` from it. The layout passes DRC and LVS, but its
-wiring slows the PFD loop and the delay chain so much that the extracted pfd
-no longer works at the typical and slow corners. Every figure below comes
-from the extracted layout unless it says otherwise.
+kit's transistor generators in two standard-cell rows and routes them in a
+channel inside each row. ``make layout`` writes ``build/layout/pfd.gds``, and
+``make pfd-plot`` draws ``doc/pfd_layout.png`` from it. This second cut
+passes DRC in both decks and LVS, and with the sizes in ``spice/pfd.spice``
+retuned for its wiring, the extracted pfd meets every pfd row at tt, slow and
+fast. Every figure below comes from the extracted layout unless it says
+otherwise.
 
 .. image:: ../pfd_layout.png
 
@@ -15,33 +16,37 @@ Floorplan
 ---------
 
 - Row 1 (bottom) holds the phase detector. The ref half runs from the left
-  edge to the clear driver in the middle: the stage that starts the delay
-  chain (phasec), the input buffer, the clock stage, the master, the slave, the output stages and
-  the clear gate. The meas half is the same sequence mirrored about the clear
-  driver, device for device, with each meas net on its ref twin's track, so
-  both paths have the same placement and wire lengths.
-- Row 2 holds the delay chain, the rst and trk logic, the hold register and
-  the range latch. The chain starts next to the phasec feed, and the first
-  hold flip-flop sits to the left of that feed, which keeps early and phasec
-  short.
-- phasec (row 1 to row 2) and rsti (row 2 to the clear gates in row 1) cross
-  between the rows on metal4 in empty columns, the rsti column next to the
-  clear driver.
-- vss rails reach further left and vddd rails further right, so one metal1
-  strap at each end joins the two rows.
+  edge to the clear driver in the middle, in signal order: the stage that
+  starts the delay chain, the input buffer, the clock stage, the master, the
+  slave, the output stages and the clear gate. The meas half is the same
+  sequence mirrored about the clear driver, device for device, and each meas
+  net takes its ref twin's track.
+- Row 2 holds the hold register, then the delay chain, the rst and trk logic,
+  the hold latch and the range latch. The chain starts at the phasec feed.
+- phasec (row 1 to row 2) and rsti (row 2 to the clear gates) cross between
+  the rows on metal3, in columns kept free of devices.
 
-Every device is a single finger with the generator's guard ring, at the
-schematic's size, so no model bin changes. The NMOS sit below and the PMOS
-above a channel of metal2 tracks, aligned to it, and metal1 under the NMOS
-and over the PMOS reaches the rails. Drains and sources leave sideways to
-lanes over the ring's sides, which reach the channel on metal1 from the NMOS
-and on metal3 from the PMOS, so NMOS and PMOS lanes never meet. Tracks are packed from the left. clear,
-rsti, clearb, an empty track, up and dn have their own tracks in row 1,
-because they cross the axis, and clear and clearb, which switch in opposite
-directions, do not sit side by side.
+Each row has a vss rail at the bottom and a vddd rail at the top, each on a
+continuous tap strip, so no device has a guard ring. The NMOS hang below a
+metal2 channel with their gate contact on top, and the PMOS stand above it
+with the gate contact below. Source and drain stay on local interconnect along
+the device, with one contact to metal1 at the channel end (signals) or at the
+rail end (supplies).
 
-The cell is 137.7 x 37.1 um. signoff reports 5103 um\ :sup:`2`
-(``pfd.area_um2``). Row 1 has 12 tracks and row 2 has 8.
+The NMOS and PMOS of a gate share a column, and outputs leave on the right.
+Every signal terminal rises or falls on a metal1 lane, on a 0.36 um pitch:
+the gate at the device centre, drain and source 0.36 um to either side
+(0.645 um for the 0.5 um stages). Lanes of one net in one column join
+straight across the channel, and nets whose lanes are neighbours with nothing
+between them are joined by a metal1 jumper. Every other net takes a metal2
+track. Where an NMOS lane and a PMOS lane of different nets share a column,
+the PMOS net must take the higher track, and the tracks are packed left edge
+first under that rule. The two transmission gates of each flip-flop whose
+NMOS and PMOS would ask for opposite orders of ck and ckb are split over two
+columns.
+
+The cell is 64.7 x 40.3 um (2605 um\ :sup:`2`, ``pfd.area_um2``). Row 1 has
+7 tracks and row 2 has 8.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -49,10 +54,7 @@ The cell is 137.7 x 37.1 um. signoff reports 5103 um\ :sup:`2`
    * - Port
      - Layer
      - Place
-   * - ref, meas
-     - metal2
-     - left end of their tracks in row 1, at the two outer edges
-   * - up, dn, dnb
+   * - ref, meas, up, dn, dnb
      - metal2
      - left end of their tracks in row 1
    * - hold, fine, rst, trk, finel
@@ -65,75 +67,144 @@ The cell is 137.7 x 37.1 um. signoff reports 5103 um\ :sup:`2`
      - metal1
      - strap at the right end
 
-DRC and LVS
------------
+Wiring
+------
 
-LVS matched on the first run (170 devices). DRC found one kind of error in
-both decks, m3.6 (met3.6 in Magic) at the two metal4 feeds, where the via2
-and via3 stack left only 0.13 um\ :sup:`2` of metal3. A 0.5 um metal3 pad
-was added at each stack. Magic also moved port labels onto via2 when the
-label point fell on a via, so each label now sits 0.03 um inside the end of
-its track. ``signoff run signoff/pfd.toml`` reports no DRC error in either
-deck and an LVS match.
+``signoff extract signoff/pfd.toml pfd`` gives 200 fF of wiring capacitance
+on signal nets, and ``signoff run signoff/pfd.toml`` reports 363 fF in all
+(``pfd.wiring_fF``), against 382 fF and 597 fF in the first cut. The table
+gives the total on each net, rails included.
 
-Extracted wiring
-----------------
-
-``signoff run signoff/pfd.toml`` reports 597 fF of wiring capacitance
-(``pfd.wiring_fF``), of which 215 fF lies between vddd and vss. The other
-382 fF loads signal nets.
-
-.. list-table:: Wiring capacitance on the output nets (fF, ``signoff extract signoff/pfd.toml pfd``)
+.. list-table:: Wiring capacitance per net (fF)
    :header-rows: 1
 
    * - Net
-     - Total
-     - to vss
-     - to vddd
-     - largest to a signal
-   * - up
-     - 12.0
-     - 3.0
-     - 2.3
-     - clearb 1.8
-   * - dn
-     - 12.5
-     - 3.1
-     - 2.4
-     - up 1.3
+     - First cut
+     - Second cut
+   * - up, dn
+     - 12.0, 12.5
+     - 6.9, 7.2
    * - dnb
      - 5.3
-     - 1.3
-     - 2.6
-     - dnbi 0.9
-   * - rst
-     - 3.1
-     - 0.8
-     - 1.2
-     - rstb 0.6
-   * - trk
-     - 3.1
-     - 0.8
-     - 1.2
-     - trkb 0.4
+     - 2.5
+   * - rst, trk
+     - 3.1, 3.1
+     - 2.5, 2.6
+   * - clear, clearb
+     - 16.6, 16.0
+     - 9.8, 9.6
+   * - qupb, qdnb
+     - 13.9, 13.9
+     - 8.1, 8.1
+   * - refck, measck
+     - 10.8, 10.8
+     - 4.8, 4.8
+   * - phasec
+     - 11.3
+     - 8.2
+   * - early
+     - 17.0
+     - 10.5
+   * - phasea
+     - 20.2
+     - 11.8
+   * - chain3, chain4
+     - 4.0 to 4.6
+     - 1.9, 1.8
+   * - rsti
+     -
+     - 15.3
 
-The inner nets carry more. clear has 16.6 fF, clearb 16.0, qupb and qdnb
-13.9, refck and measck 10.8, early 17.0, phasea 20.2 and phasec 11.3. Even a
-net between two neighbouring cells, such as chain3 or chain4, has 4 to
-4.6 fF, because each of its four lanes crosses part of the channel. The twin
-nets of the two halves agree within 0.03 fF, except up and dn (12.0 and
-12.5 fF), which lie on different tracks.
+The signal wiring did not reach the 95 fF that the schematic sizes tolerate.
+With the schematic's sizes, about 78 fF of it belonged to the devices alone
+(gate contacts, source and drain strips and their contacts), which we measured
+by extracting the layout with every lane and track left out. The lanes that
+cross the channel add most of the rest: five empty tracks more in each row
+(2.3 um of channel height) added 35 fF.
+The twin nets of the two halves agree within 0.03 fF, except up and dn,
+which lie on different tracks, and upb and dnb (2.4 and 2.5 fF), because
+only dnb is a port with its own track.
 
-In ``spice/ankjit.spice`` the estimated loads on up, dn and dnb (6 fF each)
-were removed, because the extracted pfd carries as much on them or more.
-The loads on rst, trk and finel (8, 8 and 6 fF) stay, because the pfd
-carries only 3.1, 3.1 and 2.2 fF of them and the nets still have to reach the
-sampler and the pump.
+Sizes retuned for the wiring
+----------------------------
+
+With the schematic's sizes, the extracted second cut gave at tt a 256.5 ps
+reset pulse, trk_rise at 2.351 ns and no valid hold cycle (hold_ok 0), and a
+meas edge 200 ps ahead of ref found its master not yet armed, which gave a
+2311 ps width error (``signoff sim signoff/ankjit.toml pfd --corner tt``).
+We therefore changed these sizes in ``spice/pfd.spice`` and in the layout.
+
+.. list-table:: Size changes (W in um, n / p; L 0.15 um unless given)
+   :header-rows: 1
+
+   * - Device
+     - Was
+     - Now
+     - Reason
+   * - chain3, chain4 (pfd_slow)
+     - L 0.85
+     - L 0.5
+     - chain delay back near the schematic's, rst falls early enough to arm the masters
+   * - xrefphase, xmeasdummy, xchain1
+     - 0.84 / 1.68
+     - 1.68 / 3.36
+     - phasec and early carry 8 and 10 fF
+   * - xchain2
+     - 0.84 / 1.68
+     - 3.36 / 6.72
+     - trk_rise at slow
+   * - xchain6
+     - 0.42 / 0.84
+     - 0.84 / 1.68
+     - phasea carries 12 fF
+   * - xrstout, xtrkout
+     - 1.68 / 3.36
+     - 3.36 / 6.72
+     - rst_rise and trk_rise at slow
+   * - xrstint
+     - 0.84 / 1.68
+     - 1.68 / 3.36
+     - rsti carries 15 fF, and it releases the clear
+   * - xclear
+     - 1.68 / 3.36
+     - 5.04 / 10.08
+     - reset pulse at slow
+   * - pfd_nand2
+     - 1.68 / 0.84
+     - 3.36 / 1.68
+     - rst_rise and rst_fall at slow
+   * - pfd_oai21 xnb, xnc
+     - 1.68
+     - 3.36
+     - trk_rise at slow
+   * - pfd_clear
+     - 1.68 / 0.84, xpc 1.68
+     - 3.36 / 1.68, xpc 3.36
+     - reset pulse, and the clear's release after rst
+   * - pfd_master xnr
+     - 3.36
+     - 5.04
+     - reset pulse
+   * - pfd_master xpc, xpr
+     - 1.68
+     - 3.36
+     - arms m after rst
+   * - pfd_slave xpm
+     - 5.04
+     - 8.4
+     - reset pulse
+   * - pfd_drive
+     - 4.2 / 5.04
+     - 6.72 / 8.4
+     - width error at slow and fast
+
+The pump bench copies pfd_drive as bench_drive, so ``benches/pump.sp`` now
+carries the new sizes. pfd_drive_b and the inverter before it are unchanged.
 
 Extracted figures
 -----------------
 
-.. list-table:: pfd bench, schematic and extracted
+.. list-table:: pfd bench, schematic and extracted, with the retuned sizes
    :header-rows: 1
 
    * - Figure
@@ -146,216 +217,157 @@ Extracted figures
      - Extracted fast
    * - reset_pulse_ps
      - 100 to 250
-     - 184.2
-     - 236.4
-     - 153.2
-     - no pulse
-     - no pulse
-     - 262.6
+     - 151.7
+     - 191.1
+     - 132.4
+     - 192.0
+     - 243.8
+     - 165.6
    * - width_error_ps
      - at most 1
-     - 0.44
-     - 0.51
-     - 0.56
-     - no pulse
-     - no pulse
-     - 2332
+     - 0.67
+     - 0.45
+     - 0.79
+     - 0.64
+     - 0.93
+     - 0.90
    * - trk_fall_ns
      - 0.7 to 1.5
-     - 0.878
-     - 1.120
-     - 0.756
-     - no pulse
-     - no pulse
-     - 1.567
+     - 0.655
+     - 0.862
+     - 0.544
+     - 1.020
+     - 1.374
+     - 0.831
    * - rst_rise_ns
      - 2.05 to 2.2
-     - 2.124
-     - 2.158
-     - 2.104
-     - no pulse
-     - no pulse
-     - 2.179
+     - 2.111
+     - 2.142
+     - 2.093
+     - 2.144
+     - 2.186
+     - 2.118
    * - trk_rise_ns
      - 2.1 to 2.3
-     - 2.204
-     - 2.262
-     - 2.172
-     - no pulse
-     - no pulse
-     - 2.353
+     - 2.163
+     - 2.206
+     - 2.138
+     - 2.231
+     - 2.296
+     - 2.193
    * - rst_fall_ns
      - 2.7 to 3.5
-     - 2.976
-     - 3.258
-     - 2.823
-     - no pulse
-     - no pulse
-     - 3.562
+     - 2.599
+     - 2.772
+     - 2.503
+     - 2.888
+     - 3.161
+     - 2.737
    * - hold_ok, fine_ok
      - 1
      - 1, 1
      - 1, 1
      - 1, 1
-     - no pulse
-     - no pulse
-     - 0, 1
+     - 1, 1
+     - 1, 1
+     - 1, 1
    * - vddd_power_mw
      -
-     - 0.408
-     - 0.355
-     - 0.486
-     - no pulse
-     - no pulse
-     - 0.895
+     - 0.588
+     - 0.511
+     - 0.710
+     - 0.826
+     - 0.725
+     - 0.982
 
-The schematic columns come from ``signoff sim signoff/pfd.toml pfd --corner C
---schematic`` and the extracted ones from ``signoff sim signoff/ankjit.toml
-pfd --corner C``. "No pulse" means that the bench found no up or dn pulse
-to measure, so it printed no figure. ``signoff run signoff/pfd.toml``
-gives the same three results for its row, pfd_width_error.
-
-``signoff sim signoff/ankjit.toml pfd_match --corner tt`` gave no value in
-any of its 60 samples, for the same reason, so pfd_zero_width has no
-extracted figure (1.40 ps on the schematic).
-
-Why the extracted pfd fails
----------------------------
-
-The delay chain is the first to go. In a scratch deck with the ``pfd`` bench's
-stimulus at the typical corner, each stage is slower than on the schematic,
-and the long-channel stages lose the most, because their weak outputs now
-carry 4 to 4.6 fF of wiring besides the next gate.
-
-.. list-table:: Delay chain after a falling ref edge at 2.0 ns, typical corner (ns after the rising edge)
-   :header-rows: 1
-
-   * - Node
-     - Schematic
-     - Extracted
-   * - phasec rises
-     - 2.04
-     - 2.07
-   * - early falls
-     - 2.09
-     - 2.20
-   * - chain3 rises
-     - 2.50
-     - 2.84
-   * - chain4 falls
-     - 2.69
-     - 3.22
-   * - chain5 rises
-     - 2.74
-     - 3.36
-   * - phasea falls
-     - 2.81
-     - 3.56
-   * - rst falls
-     - 2.97
-     - 3.89
-
-rst then ends only 0.11 ns before the next rising ref edge, and no up or dn
-pulse appears in later cycles.
-phasea also rises at 1.46 ns instead of 0.68 ns. At the fast corner the chain
-is quick enough for pulses, but rst still falls at 3.56 ns, trk rises late,
-and the PFD loop gives a 263 ps reset pulse.
-
-To find how much wiring the design can take, we scaled every wiring
-capacitor of the extracted netlist by one factor in scratch copies of the
-``pfd`` deck. With the schematic unchanged:
-
-.. list-table:: pfd bench with the extracted wiring scaled, typical corner
-   :header-rows: 1
-
-   * - Scale
-     - reset_pulse_ps
-     - width_error_ps
-     - rst_fall_ns
-     - trk_rise_ns
-     - hold_ok
-   * - 1 (as drawn)
-     - no pulse
-     - no pulse
-     - no pulse
-     - no pulse
-     - no pulse
-   * - 0.6
-     - 266.6
-     - 2330
-     - 3.532
-     - 2.340
-     - 0
-   * - 0.5
-     - 256.7
-     - 2277
-     - 3.441
-     - 2.317
-     - 0
-   * - 0.4
-     - 242.9
-     - 4.77
-     - 3.349
-     - 2.295
-     - 1
-   * - 0.25
-     - 221.2
-     - 0.51
-     - 3.210
-     - 2.261
-     - 1
-
-At 0.5 and 0.6 the slow corner still gave no pulse. Scaling only the wiring
-of row 1 by 0.25 left the chain too slow for any pulse, and scaling only the
-rest gave a 328 ps reset pulse and a 7.8 ps width error, so both rows need the
-reduction. The pfd therefore needs at most about 95 fF of signal wiring, a
-quarter of this layout's. The schematic also leaves little room at the slow
-corner, where rst_rise and trk_rise are within 42 and 38 ps of their limits
-before any wiring.
-
-Attempts
---------
-
-Each was judged with ``signoff run signoff/pfd.toml`` or ``signoff sim
-signoff/pfd.toml pfd --corner C``.
-
-#. First layout, every device hung from its rail. Small devices then had
-   long lanes: early carried 25.6 fF, phasea 27.4 fF and chain3 5.4 fF. No
-   pulse at tt and slow.
-#. Devices aligned to the channel, with the rails reached by metal1 under and
-   over them, and row 2 reordered so that the chain starts at the phasec
-   feed. early fell to 17.0 fF, phasea to 20.2 fF and phasec to 11.3 fF, and
-   rst still fell at 3.89 ns at tt. No pulse at tt and slow.
-#. A trial retune of the chain in ``spice/pfd.spice``, the long-channel
-   stages at L = 0.4 um instead of 0.85 um and the inverter that drives
-   phasea doubled. At tt it gave pulses again, but a 340 ps reset pulse, a
-   7.4 ps width error, trk_rise at 2.42 ns, rst_rise at 2.217 ns and hold_ok
-   0, with 0.82 mW from vddd. The slow corner still gave no pulse. The
-   change did not keep the schematic's figures, so it was taken back and
-   ``spice/pfd.spice`` is unchanged.
-#. clear and clearb moved apart in row 1, with rsti between them and an
-   empty track between clearb and up, because 4.8 fF joined them while they
-   switch in opposite directions. With the trial chain, the reset pulse at tt
-   went from 340 to 330 ps. This is kept.
-
-A second cut has to bring the signal wiring down by about four times, which
-needs shared diffusion between neighbouring devices, taps along the rails
-instead of a ring round every device, and nets joined inside their cells on
-metal1 rather than through a channel.
+The extracted columns come from ``signoff sim signoff/ankjit.toml pfd
+--corner C`` and the schematic ones from ``signoff sim signoff/pfd.toml pfd
+--corner C --schematic``. Every extracted figure is within its limits. The
+tightest are trk_rise at slow (4 ps inside), the reset pulse at slow (6 ps)
+and rst_fall at fast (37 ps). The schematic alone now misses trk_fall and
+rst_fall at tt and fast, because its chain was shortened to make up for the
+wiring. The pfd's supply power at tt doubled, from 0.408 to 0.826 mW.
 
 Whole circuit
 -------------
 
 With the extracted pfd and sampler, ``signoff sim signoff/ankjit.toml top
---corner tt`` held 0.851 V at all four skews (within 0.3 mV of each other),
-because no pump pulse reaches vx. The span error read 99.97% against 18%
-(function_typ), where the schematic pfd gave 15.7% in the run of the
-README's results table.
+--corner tt`` gave a span error of 15.91% (function_typ, at most 18%), where
+the schematic pfd gave 15.7%. The fine gain read 3.70 mV/ps and the wide gain
+1.01 mV/ps, with held outputs of 0.998 and 0.695 V at +150 and -150 ps and
+0.718 and 1.014 V at -40 and +40 ps. ``signoff/ankjit.toml`` therefore keeps
+the pfd's layout key.
 
-Planted fault
--------------
+``signoff sim signoff/ankjit.toml pfd_match --corner tt`` (60 samples) gave
+a zero-width sigma of 1.47 ps (-3.74 to +3.50 ps) against 1 ps, so
+pfd_zero_width is still missed. The schematic read 1.40 ps before the
+retune, and the design note "PFD mismatch between the ref and meas paths"
+covers where it comes from.
 
-``tests/faults/master_clock_gate.patch`` wires the gate of the clocked
-pull-down in each master to mb instead of the clock. The [[fault]] in
-``signoff/pfd.toml`` rebuilds the GDS with ``make layout``, and LVS catches
-it.
+First cut
+---------
+
+The first cut placed every transistor as a single finger inside its own
+generator guard ring, on a 2.5 um pitch, and ran every net through a metal2
+channel, with PMOS lanes on metal3. It passed DRC and LVS with 382 fF of
+signal wiring (597 fF in all). The delay chain was the first to fail, because
+its weak long-channel stages drove 4 to 4.6 fF of lanes each: at tt rst fell
+at 3.89 ns against 2.97 ns on the schematic, and no up or dn pulse appeared at
+tt or slow. Scaling every wiring capacitor in scratch decks showed that the
+schematic sizes needed about a quarter of that wiring (95 fF) and failed at
+0.4 of it.
+
+The fix was this second cut (no rings, taps along the rails, a 0.36 um lane
+pitch, local interconnect on source and drain, jumpers between neighbours,
+2605 um\ :sup:`2` against 5103) together with the size changes above.
+
+Attempts
+--------
+
+Each layout was DRC and LVS clean (``signoff run signoff/pfd.toml --only
+drc,lvs``). Wiring is the signal part of ``signoff extract signoff/pfd.toml
+pfd``, and the figures come from ``signoff sim signoff/ankjit.toml pfd
+--corner C``.
+
+.. list-table:: Second-cut attempts
+   :header-rows: 1
+
+   * - Change
+     - Signal wiring
+     - Result
+   * - No rings, 0.36 um lanes, metal1 source and drain strips
+     - 224 fF
+     - tt: reset 262.1 ps, width error 2337 ps, trk_rise 2.365 ns, rst_fall 3.519 ns, hold_ok 0
+   * - Neighbours on metal1 jumpers, local interconnect strips
+     - 188 fF
+     - tt: reset 256.5 ps, width error 2311 ps, trk_rise 2.351 ns, hold_ok 0; fast met every row
+   * - Chain L 0.6, xrefphase and xchain1 doubled, xchain6 doubled
+     - 189 fF
+     - tt: reset 259.2 ps, other rows met; slow: reset 332.1 ps, width error 2358 ps, rst_rise 2.204 ns, trk_rise 2.347 ns, hold_ok 0
+   * - xclear, xrstout, xtrkout to 3.36 / 6.72, xchain2 doubled, xnr 5.04, xpm 6.72, clear stacks 2.52
+     -
+     - tt: every row met, reset 208.2 ps; slow: the masters never armed after rst, no up pulse
+   * - xrstint doubled, master arming stack 2.52, xpm back to 5.04
+     -
+     - tt: every row met; slow: reset 289.5 ps, width error 2344 ps, rst_rise 2.216 ns, trk_rise 2.323 ns, hold_ok 0
+   * - clear gates 3.36 / 1.68 (xpc 3.36), nand2 3.36 / 1.68, oai21 3.36, xpm 6.72
+     -
+     - tt: every row met; slow: reset 273.1 ps, width error 8.87 ps, trk_rise 2.305 ns, hold_ok 0; fast: width error 1.33 ps
+   * - clear stacks 5.04, arming stack 3.36, chain L 0.55
+     - 197 fF
+     - slow: reset 267.5 ps, width error 1.22 ps, trk_rise 2.304 ns, hold_ok 0
+   * - clear stacks back to 3.36, xclear 5.04 / 10.08, xchain2 to 3.36 / 6.72
+     - 198 fF
+     - slow: reset 267.4 ps, width error 1.20 ps; fast: width error 1.29 ps
+   * - pfd_drive 5.04 / 6.72
+     -
+     - slow: reset 259.9 ps, width error 1.10 ps; fast: every row met (width error 0.99 ps)
+   * - pfd_drive 6.72 / 8.4, xpm 8.4
+     -
+     - slow: reset 243.8 ps, width error 1.25 ps (a meas edge 200 ps early); fast: every row met
+   * - Chain L 0.5 (kept)
+     - 200 fF
+     - every row met at tt, slow and fast (table above)
+   * - Tried instead: pfd_drive back to 4.2 / 5.04, clear stacks 5.04, xnr 6.72
+     -
+     - slow: reset 244.4 ps, width error 1.14 ps; fast: width error 2.34 ps. Not kept
