@@ -296,7 +296,9 @@ With the extracted pfd and sampler, ``signoff sim signoff/ankjit.toml top
 the schematic pfd gave 15.7%. The fine gain read 3.70 mV/ps and the wide gain
 1.01 mV/ps, with held outputs of 0.998 and 0.695 V at +150 and -150 ps and
 0.718 and 1.014 V at -40 and +40 ps. ``signoff/ankjit.toml`` therefore keeps
-the pfd's layout key.
+the pfd's layout key. The 6 fF wire estimates on up, dn and dnb stay out of
+``spice/ankjit.spice``. up and dn carry more than that inside the pfd, but
+dnb carries only 2.5 fF, and this run had no estimate on it.
 
 ``signoff sim signoff/ankjit.toml pfd_match --corner tt`` (60 samples) gave
 a zero-width sigma of 1.47 ps (-3.74 to +3.50 ps) against 1 ps, so
