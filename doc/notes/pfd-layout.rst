@@ -35,10 +35,10 @@ rail end (supplies).
 
 The NMOS and PMOS of a gate share a column, and outputs leave on the right.
 Every signal terminal rises or falls on a metal1 lane, on a 0.36 um pitch:
-the gate at the device centre, drain and source 0.36 um to either side
-(0.645 um for the 0.5 um stages). Lanes of one net in one column join
-straight across the channel, and nets whose lanes are neighbours with nothing
-between them are joined by a metal1 jumper. Every other net takes a metal2
+the gate at the device centre, drain and source 0.36 um to either side (0.37
+and 0.47 um for the input buffer and the long-channel stages). Lanes of one
+net in one column join straight across the channel, and nets whose lanes are
+neighbours with nothing between them are joined by a metal1 jumper. Every other net takes a metal2
 track. Where an NMOS lane and a PMOS lane of different nets share a column,
 the PMOS net must take the higher track, and the tracks are packed left edge
 first under that rule. The two transmission gates of each flip-flop whose
@@ -121,6 +121,7 @@ With the schematic's sizes, about 78 fF of it belonged to the devices alone
 by extracting the layout with every lane and track left out. The lanes that
 cross the channel add most of the rest: five empty tracks more in each row
 (2.3 um of channel height) added 35 fF.
+
 The twin nets of the two halves agree within 0.03 fF, except up and dn,
 which lie on different tracks, and upb and dnb (2.4 and 2.5 fF), because
 only dnb is a port with its own track.
