@@ -33,12 +33,11 @@ xp y a vddd vddd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38
 .ends
 
 * Drives dnb, whose pump pulse starts on a falling edge and ends on a rising
-* one. The strengths are roughly those of pfd_drive swapped between n and p,
-* trimmed in the pump bench so that a zero-skew cycle delivers equal up and
-* down charge at the typical corner.
+* one. Its PMOS is trimmed against pfd_drive in the pump bench, so that a
+* zero-skew cycle delivers equal up and down charge at the typical corner.
 .subckt pfd_drive_b a y vddd vss
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ starts the down pulse, trimmed for equal charge
-xp y a vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ ends the down pulse, trimmed for equal charge
+xp y a vddd vddd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ ends the down pulse, trimmed for equal charge
 .ends
 
 * Input stage of ref and meas. Four times the area of a plain stage halves the

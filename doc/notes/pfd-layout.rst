@@ -198,9 +198,21 @@ We therefore changed these sizes in ``spice/pfd.spice`` and in the layout.
      - 4.2 / 5.04
      - 6.72 / 8.4
      - width error at slow and fast
+   * - pfd_drive_b
+     - 2.8 / 8
+     - 2.8 / 6.72
+     - equal up and down charge again with the stronger pfd_drive
 
-The pump bench copies pfd_drive as bench_drive, so ``benches/pump.sp`` now
-carries the new sizes. pfd_drive_b and the inverter before it are unchanged.
+The pump bench copies pfd_drive and pfd_drive_b as bench_drive and
+bench_drive_b, so ``benches/pump.sp`` carries the new sizes. With the
+stronger up driver alone, ``signoff sim signoff/ankjit.toml pump --corner
+tt`` read a zero-skew charge of 13.6 ps, an on-time difference of 20.9 ps
+and a supply sensitivity of 37.4 ps/V. The down driver's PMOS was then
+trimmed: 12.8 um (with the NMOS at 4.48 um) gave 16.7 ps, 5.04 um gave
+21.9 ps of the other sign, and 6.72 um gives 3.15 ps, 9.00 ps and
+29.7 ps/V. Before the retune the pending list gave 2.84 ps, 9.71 ps and
+11.3 ps/V at tt, so the supply sensitivity now misses its 20 ps/V at tt
+as well. The pump rows were run at tt only.
 
 Extracted figures
 -----------------
@@ -221,17 +233,17 @@ Extracted figures
      - 151.7
      - 191.1
      - 132.4
-     - 192.0
-     - 243.8
-     - 165.6
+     - 192.1
+     - 243.9
+     - 165.7
    * - width_error_ps
      - at most 1
      - 0.67
      - 0.45
      - 0.79
-     - 0.64
+     - 0.60
      - 0.93
-     - 0.90
+     - 0.88
    * - trk_fall_ns
      - 0.7 to 1.5
      - 0.655
@@ -277,9 +289,9 @@ Extracted figures
      - 0.588
      - 0.511
      - 0.710
-     - 0.826
-     - 0.725
-     - 0.982
+     - 0.822
+     - 0.722
+     - 0.977
 
 The extracted columns come from ``signoff sim signoff/ankjit.toml pfd
 --corner C`` and the schematic ones from ``signoff sim signoff/pfd.toml pfd
@@ -287,16 +299,19 @@ The extracted columns come from ``signoff sim signoff/ankjit.toml pfd
 tightest are trk_rise at slow (4 ps inside), the reset pulse at slow (6 ps)
 and rst_fall at fast (37 ps). The schematic alone now misses trk_fall and
 rst_fall at tt and fast, because its chain was shortened to make up for the
-wiring. The pfd's supply power at tt doubled, from 0.408 to 0.826 mW.
+wiring. The pfd's supply power at tt doubled, from 0.408 to 0.822 mW. The
+schematic columns were run before the trim of pfd_drive_b, which the pfd
+bench sees only in its power.
 
 Whole circuit
 -------------
 
 With the extracted pfd and sampler, ``signoff sim signoff/ankjit.toml top
---corner tt`` gave a span error of 15.91% (function_typ, at most 18%), where
-the schematic pfd gave 15.7%. The fine gain read 3.70 mV/ps and the wide gain
-1.01 mV/ps, with held outputs of 0.998 and 0.695 V at +150 and -150 ps and
-0.718 and 1.014 V at -40 and +40 ps. ``signoff/ankjit.toml`` therefore keeps
+--corner tt`` gave a span error of 13.85% (function_typ, at most 18%), where
+the schematic pfd gave 15.7%. The fine gain read 3.79 mV/ps and the wide gain
+1.01 mV/ps, with held outputs of 0.991 and 0.689 V at +150 and -150 ps and
+0.685 and 0.988 V at -40 and +40 ps. Before the trim of pfd_drive_b the same
+run gave 15.91%. ``signoff/ankjit.toml`` therefore keeps
 the pfd's layout key. The 6 fF wire estimates on up, dn and dnb stay out of
 ``spice/ankjit.spice``. up and dn carry more than that inside the pfd, but
 dnb carries only 2.5 fF, and this run had no estimate on it.
