@@ -11,7 +11,7 @@ XBUFFER vh vout vout ibuf vdda vss buffer
 * vh have none: the extracted sampler carries more wiring on them than these
 * estimates gave the whole nets. up and dn have none for the same reason
 * with the extracted pfd. dnb has none either, although the second-cut pfd
-* carries only 2.5 fF of its former 6 fF estimate. rst, trk and finel keep
+* carries only 2.4 fF of its former 6 fF estimate. rst, trk and finel keep
 * theirs for the route to the sampler and the pump.
 CWRST rst vss 8f
 CWTRK trk vss 8f

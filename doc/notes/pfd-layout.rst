@@ -86,7 +86,7 @@ gives the total on each net, rails included.
      - 6.9, 7.2
    * - dnb
      - 5.3
-     - 2.5
+     - 2.4
    * - rst, trk
      - 3.1, 3.1
      - 2.5, 2.6
@@ -123,7 +123,7 @@ cross the channel add most of the rest: five empty tracks more in each row
 (2.3 um of channel height) added 35 fF.
 
 The twin nets of the two halves agree within 0.03 fF, except up and dn,
-which lie on different tracks, and upb and dnb (2.4 and 2.5 fF), because
+which lie on different tracks, and upb and dnb (2.2 and 2.4 fF), because
 only dnb is a port with its own track.
 
 Sizes retuned for the wiring
@@ -314,7 +314,7 @@ the schematic pfd gave 15.7%. The fine gain read 3.79 mV/ps and the wide gain
 run gave 15.91%. ``signoff/ankjit.toml`` therefore keeps
 the pfd's layout key. The 6 fF wire estimates on up, dn and dnb stay out of
 ``spice/ankjit.spice``. up and dn carry more than that inside the pfd, but
-dnb carries only 2.5 fF, and this run had no estimate on it.
+dnb carries only 2.4 fF, and this run had no estimate on it.
 
 ``signoff sim signoff/ankjit.toml pfd_match --corner tt`` (60 samples) gave
 a zero-width sigma of 1.47 ps (-3.74 to +3.50 ps) against 1 ps, so
