@@ -311,13 +311,13 @@ With the extracted pfd and sampler, ``signoff sim signoff/ankjit.toml top
 the schematic pfd gave 15.7%. The fine gain read 3.79 mV/ps and the wide gain
 1.01 mV/ps, with held outputs of 0.991 and 0.689 V at +150 and -150 ps and
 0.685 and 0.988 V at -40 and +40 ps. Before the trim of pfd_drive_b the same
-run gave 15.91%. ``signoff/ankjit.toml`` therefore keeps
-the pfd's layout key. The 6 fF wire estimates on up, dn and dnb stay out of
+run gave 15.91%. ``signoff/ankjit.toml`` therefore keeps the pfd's layout
+key. The 6 fF wire estimates on up, dn and dnb stay out of
 ``spice/ankjit.spice``. up and dn carry more than that inside the pfd, but
 dnb carries only 2.4 fF, and this run had no estimate on it.
 
 ``signoff sim signoff/ankjit.toml pfd_match --corner tt`` (60 samples) gave
-a zero-width sigma of 1.47 ps (-3.74 to +3.50 ps) against 1 ps, so
+a zero-width sigma of 1.47 ps (-3.74 to +3.51 ps) against 1 ps, so
 pfd_zero_width is still missed. The schematic read 1.40 ps before the
 retune, and the design note "PFD mismatch between the ref and meas paths"
 covers where it comes from.
