@@ -212,7 +212,31 @@ trimmed: 12.8 um (with the NMOS at 4.48 um) gave 16.7 ps, 5.04 um gave
 21.9 ps of the other sign, and 6.72 um gives 3.15 ps, 9.00 ps and
 29.7 ps/V. Before the retune the pending list gave 2.84 ps, 9.71 ps and
 11.3 ps/V at tt, so the supply sensitivity now misses its 20 ps/V at tt
-as well. The pump rows were run at tt only.
+as well.
+
+.. list-table:: Pump bench with the new drivers (``signoff sim signoff/ankjit.toml pump --corner C``), against the pending list
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - zero_charge_ps
+     - at most 2
+     - 3.15 (2.84)
+     - 13.8 (16.6)
+     - 7.97 (7.30)
+   * - supply_charge_ps_per_v
+     - at most 20
+     - 29.7 (11.3)
+     - 62.2 (67.8)
+     - 20.9 (28.6)
+   * - ontime_diff_ps
+     - at most 2
+     - 9.00 (9.71)
+     - 10.7 (15.3)
+     - 13.9 (11.9)
 
 Extracted figures
 -----------------
