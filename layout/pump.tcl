@@ -9,7 +9,7 @@ units microns
 set pdsrc {2 0.25}
 set pdswi {1.22 0.18}
 set pdcas {0.92 0.35}
-set pdcasb {1.5 1.4}
+set pdcasb {1.5 1}
 set ndsrc {1.25 0.5}
 set ndswi {0.42 0.21}
 set ndcas {0.43 0.25}
@@ -616,14 +616,14 @@ proc leg {n x {first 0}} {
 # BIAS DIODES
 # The diode stack sits between legs 2 and 3, each row level with the legs'
 # rows. Its source fingers have a dummy on each side.
-fet pdsrc pfet_01v8 {*}$pdsrc 3 viagt 100 viagb 100
-fet pdswi pfet_01v8 {*}$pdswi 1 viagt 100 viagb 100
-fet pdcas pfet_01v8_lvt {*}$pdcas 1 viagt 100 viagb 100
+fet pdsrc pfet_01v8 {*}$pdsrc 6 viagt 100 viagb 100
+fet pdswi pfet_01v8 {*}$pdswi 4 viagt 100 viagb 100
+fet pdcas pfet_01v8_lvt {*}$pdcas 4 viagt 100 viagb 100
 fet pdcasb pfet_01v8_lvt {*}$pdcasb 1 viagt 100 viagb 100
-fet ndcas nfet_01v8_lvt {*}$ndcas 1 viagt 100 viagb 100
+fet ndcas nfet_01v8_lvt {*}$ndcas 2 viagt 100 viagb 100
 fet ndcasb nfet_01v8_lvt {*}$ndcasb 1 viagt 100 viagb 100
-fet ndswi nfet_01v8 {*}$ndswi 1 viagt 100 viagb 100
-fet ndsrc nfet_01v8 {*}$ndsrc 3 viagt 100 viagb 100
+fet ndswi nfet_01v8 {*}$ndswi 2 viagt 100 viagb 100
+fet ndsrc nfet_01v8 {*}$ndsrc 4 viagt 100 viagb 100
 
 # range and clamp drivers
 fet finep pfet_01v8 1 0.15 1 viagb 100
@@ -645,51 +645,59 @@ set x_vref -1.5
 set x_clampp -0.5
 set x_finelb 0.5
 set x_clampn 1.5
+set x_ibp -2.3
+set x_ibn 2.3
 
 proc diodes {} {
-    global yA yB yC yD yE yF x_vss x_vdd
+    global yA yB yC yD yE yF x_vss x_vdd x_ibp x_ibn
     put d.psrc pdsrc 0 $yA
     put d.pswi pdswi 0 $yB
     put d.pcas pdcas 0 $yC
-    put d.pcasb pdcasb 4.2 $yC
+    put d.pcasb pdcasb 5.0 $yC
     put d.ncas ndcas 0 $yD
     put d.ncasb ndcasb 4.6 $yD
     put d.nswi ndswi 0 $yE
     put d.nsrc ndsrc 0 $yF
 
-    comb d.psrc ttbb t
-    comb d.pswi bt
-    comb d.pcas tb
+    comb d.psrc [alternate 6 b t 1] t
+    comb d.pswi [alternate 4 b t]
+    comb d.pcas [alternate 4 t b]
     comb d.pcasb bt t
-    comb d.ncas bt
+    comb d.ncas [alternate 2 b t]
     comb d.ncasb tb b
-    comb d.nswi tb
-    comb d.nsrc bbtt b
+    comb d.nswi [alternate 2 t b]
+    comb d.nsrc [alternate 4 t b 1] b
     dummy d.psrc 0 b
-    dummy d.psrc 2 b
+    dummy d.psrc 5 t
     dummy d.nsrc 0 b
-    dummy d.nsrc 2 b
+    dummy d.nsrc 3 b
     foreach {upper lower} {psrc pswi pswi pcas ncas nswi nswi nsrc} {
         ring_join d.$upper d.$lower
         bar_join d.$upper d.$lower
     }
     well_join d.psrc d.pswi
     well_join d.pswi d.pcas
-    pads d.pswi d.pcas d.pcasb d.ncas d.ncasb d.nswi
+    pads d.pcasb d.ncasb
 
-    # ibp and ibn: source gates on their lines
-    set yt [gate d.psrc t 1 [sx d.psrc 2]]
-    rect metal3 [expr {[sx d.psrc 2] - 0.19}] $yA [expr {[sx d.psrc 2] + 0.19}] $yt
-    set yb [gate d.nsrc b 1 [fx d.nsrc 1]]
-    rect metal3 [expr {[fx d.nsrc 1] - 0.19}] $yb [expr {[fx d.nsrc 1] + 0.19}] $yF
+    # Gates shorter than 0.35 um have their pads on alternate sides, as in the
+    # legs, so both straps rise to one metal3 patch over the device.
+    set yt [gate d.psrc t {1 3} [sx d.psrc 2]]
+    set yb [gate d.psrc b {2 4} [sx d.psrc 3]]
+    rect metal3 [expr {[sx d.psrc 2] - 0.19}] $yb [expr {[sx d.psrc 3] + 0.19}] $yt
+    set yt [gate d.pswi t {1 3} [sx d.pswi 2]]
+    set yb [gate d.pswi b {0 2} [sx d.pswi 1]]
+    rect metal3 [expr {[sx d.pswi 1] - 0.19}] $yb [expr {[sx d.pswi 2] + 0.19}] $yt
+    set yt [gate d.ncas t 1 [sx d.ncas 2]]
+    set yb [gate d.ncas b 0 [sx d.ncas 1]]
+    rect metal3 [expr {[sx d.ncas 1] - 0.19}] $yb [expr {[sx d.ncas 2] + 0.19}] $yt
+    gate d.nswi t 1
 
-    # cascode gates on ibpc and ibnc
-    set yt [pad_y d.pcas t]
-    set xg [gate_jog d.pcas t $yt 3 1.0]
-    rect metal3 [expr {$xg - 0.25}] $yC [expr {$xg + 0.25}] $yt
-    set yb [pad_y d.ncas b]
-    set xg [gate_jog d.ncas b $yb 3 -1.0]
-    rect metal3 [expr {$xg - 0.25}] $yb [expr {$xg + 0.25}] $yD
+    # ibn and ibpc gates, pads on one side
+    set yb [gate d.nsrc b [fingers 1 2] [sx d.nsrc 2]]
+    rect metal3 [expr {[sx d.nsrc 2] - 0.19}] $yb [expr {[sx d.nsrc 2] + 0.19}] $yF
+    set yt [gate d.pcas t [fingers 0 3] [sx d.pcas 1]]
+    rect metal3 [expr {[sx d.pcas 1] - 0.19}] $yC [expr {[sx d.pcas 1] + 0.19}] $yt
+    pads d.pcas
 
     # The cascode diodes sit on their own lines: drain through the strip's
     # via, gate through a pad.
@@ -701,23 +709,25 @@ proc diodes {} {
     rect metal3 [expr {[fx d.ncasb 0] - 0.19}] $yb [expr {[fx d.ncasb 0] + 0.19}] $yD
 
     # their rings reach the rails on metal1
-    rect metal1 [expr {4.2 - 0.5}] [top d.pcasb] [expr {4.2 + 0.5}] [top d.psrc]
+    rect metal1 [expr {5.0 - 0.5}] [top d.pcasb] [expr {5.0 + 0.5}] [top d.psrc]
     rect metal1 [expr {4.6 - 0.5}] [bottom d.nsrc] [expr {4.6 + 0.5}] [bottom d.ncasb]
 
     # The P cascode's drain climbs to ibp on metal2 beside the stack, and the
     # N cascode's drain drops to ibn.
     lassign [d d.pcas b] l r i o
-    rect metal2 -2.0 $o $r $i
-    rect metal2 -2.2 $o -1.8 $yA
-    via via2 -2.0 $yA
+    rect metal2 [expr {$x_ibp - 0.2}] $o $r $i
+    rect metal2 [expr {$x_ibp - 0.2}] $o [expr {$x_ibp + 0.2}] $yA
+    via via2 $x_ibp $yA
     lassign [d d.ncas t] l r i o
-    rect metal2 $l $i 2.0 $o
-    rect metal2 1.8 $yF 2.2 $o
-    via via2 2.0 $yF
+    rect metal2 $l $i [expr {$x_ibn + 0.2}] $o
+    rect metal2 [expr {$x_ibn - 0.2}] $yF [expr {$x_ibn + 0.2}] $o
+    via via2 $x_ibn $yF
 
     # held-on switch gates to the metal4 rails
     gate_jog d.pswi b [pad_y d.pswi b] 4 [expr {$x_vss - [fx d.pswi 0]}]
-    gate_jog d.nswi t [pad_y d.nswi t] 4 [expr {$x_vdd - [fx d.nswi 0]}]
+    foreach side {t b} {
+        gate_jog d.nswi $side [pad_y d.nswi $side] 4 [expr {$x_vdd - [fx d.nswi 0]}]
+    }
 }
 
 # ONE LEG ALONE
