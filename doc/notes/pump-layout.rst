@@ -64,6 +64,16 @@ switch had L = 0.206 um, which the generator draws as 0.21 um. Its L in
 ``spice/pump.spice`` is now rounded to the nearest 10 nm, 0.21 um at
 ``ratio`` 36, and the switch drops 2% more than before at 20 uA.
 
+The bias diodes of the third attempt keep the column of 15 um. The P
+diode's source, switch and cascode are generator devices of four fingers
+(the source row six, with its two dummies) and the N diode's of two, so
+m = 4 and m = 2 are drawn as 4 and 2 fingers. Gates shorter than 0.35 um
+have their pads on alternate sides, so the two straps of such a device meet
+on a metal3 patch over it as in the legs, and both straps of the N switch
+go to the vddd rail. The cascode drains now reach ibp and ibn 2.3 um from
+the column's centre, clear of the wider source rows, and XPDCASB (now
+1 um long) is placed 5 um right of the centre.
+
 .. list-table:: Ports
    :header-rows: 1
 
@@ -125,6 +135,8 @@ Extracted wiring
 
 ``signoff extract signoff/pump.toml pump`` gives 1715 fF of wiring
 capacitance (``pump.wiring_fF``) and 768 devices, one for each finger.
+The figures in this section predate the third-attempt diodes, whose
+extra fingers bring the count to 780 devices.
 
 .. list-table:: Wiring capacitance (fF)
    :header-rows: 1
