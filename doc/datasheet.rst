@@ -134,6 +134,39 @@ zero skew (schematic, sampler extracted):
 Leads beyond the range and lags of 250 and 500 ps drive vout outside
 0.55 to 1.15 V, and the next cycle is clean.
 
+Layout
+------
+
+The pfd, the pump and the sampler are drawn in Magic from the kit's device
+generators by the scripts in layout/, and each passes DRC in both decks and
+LVS in its own configuration (``signoff run signoff/pfd.toml``,
+``signoff/pump.toml``, ``signoff/sampler.toml``). The bias block and the
+buffer are not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area (um\ :sup:`2`)
+     - In the whole-circuit runs
+   * - pfd
+     - 2605
+     - extracted
+   * - pump
+     - 16354
+     - schematic, because its extraction has a device for every finger and
+       runs four to eleven times slower; the drawn pump also loses 150 ps
+       pulses in its leg drivers (design note "Pump layout")
+   * - sampler
+     - 3129
+     - extracted
+
+.. image:: pfd_layout.png
+
+.. image:: pump_layout.png
+
+.. image:: sampler_layout.png
+
 Bad input
 ---------
 
