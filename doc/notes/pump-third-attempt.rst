@@ -225,3 +225,56 @@ Proposals outside these files
   is their capacitance on vx. With them off vx, ratio could drop by about a
   sixth for the same gain, and the drivers, which scale with I_u, would pay
   back the 0.14 mW of these diodes.
+
+At the tight tolerance, with the drawn pfd
+------------------------------------------
+
+The figures above came from ngspice's default truncation tolerance, which
+put up to 20 mV of error on a pump pulse (design note "Pump charge wrong by
+up to 20 mV at ngspice's default tolerance"). The whole CI run of 4a65dc0
+(``.ci/run`` on a clean clone, truncation tolerance 2, pfd and sampler
+extracted, pump schematic, pfd sizes retuned for its layout) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - slow
+     - fast
+     - limit
+   * - gain_wide (mV/ps)
+     - 1.048
+     - 0.906
+     - 1.069
+     - 0.9 to 1.3
+   * - gain_fine (mV/ps)
+     - 3.867
+     - 3.259
+     - 3.828
+     - 3.6 to 5.2
+   * - residual_wide (ps)
+     - 7.17
+     - 23.0
+     - 16.8
+     - 3
+   * - residual_fine (ps)
+     - 2.77
+     - 3.92
+     - 5.37
+     - 1
+   * - function (%)
+     - 11.2
+     - 26.2
+     - 12.0
+     - 18
+
+The offset was 24.0 ps (mean +0.50, sigma 7.82, 30 samples at tt). The fine
+gain at slow is not met after all. The shorter PMOS cascode diode also moved
+the DC match of up and down: the pump's DC bench (``signoff sim
+signoff/pump.toml pump_dc --schematic``) reads 2.0% at tt and 6.1% at slow,
+where the second cut read 0.03% at tt. At slow the wide range now has a kink
+at zero skew, and residual_wide rose from 13.4 to 23.0 ps there. A fourth
+attempt should restore the PMOS diode's headroom at slow (a cascode diode
+between L = 1 and 1.4, or a wider source finger in the diode and the legs
+alike) before anything else.
