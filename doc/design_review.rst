@@ -209,3 +209,46 @@ and ``make crossings`` and ``make capture`` on the same design.
        to 15.3 ps against 2 ps.
    * - SR-3
      - Met: ``power_fine_range`` reads 1.0.
+
+Status after the third attempt and the drawn blocks
+---------------------------------------------------
+
+From ``.ci/run`` on a clean clone of 4a65dc0 (pfd and sampler extracted,
+pump schematic, decks that read the pump's charge at a truncation tolerance
+of 2). The pfd, pump and sampler are drawn and pass DRC and LVS in their own
+configurations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Id
+     - Status
+   * - DR-1
+     - Open. Up-current ripple 2.2 to 3.2% against 0.6%, ripple row 2.3 to
+       18.9 ps against 5 ps (6 of 18 cases met).
+   * - DR-2, DR-11
+     - Wide gain met at every corner (0.906 to 1.069 mV/ps). Fine gain open
+       at slow (3.26 mV/ps).
+   * - DR-3
+     - Open. Offset 24.0 ps (mean +0.50, sigma 7.82). The bias diodes are
+       four and two fingers now, but the PMOS cascode diode at L = 1 moved
+       the DC match of up and down to 2.0% at tt and 6.1% at slow.
+   * - DR-4
+     - Open at slow (sampler configuration, reset switch over the full
+       swing).
+   * - DR-6
+     - Met: droop 0.11 to 0.18 mV at 100 C.
+   * - DR-10
+     - Memory met at tt (0.136%), open at slow (0.205%) and fast (0.619%).
+       Zero-skew charge per volt of vddd met at tt and fast, 42.2 ps/V at
+       slow.
+   * - DR-12
+     - Met: buffer offset sigma 3.24 mV over 60 samples, stability 67.8 deg
+       or more.
+   * - DR-13
+     - Open. The decks now need a tighter truncation tolerance, which costs
+       CPU; see the README for the run's time.
+   * - DR-14
+     - Open. The on-times differ by 14 to 26 ps against 2 ps with the pfd's
+       stronger drivers.
