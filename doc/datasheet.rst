@@ -94,17 +94,19 @@ pulse. A held sample is not disturbed by a change of fine.
 Start-up
 --------
 
-The pump's bias lines carry several picofarads of bypass fed by 20 uA, so
-they need about 0.4 us after the rails come up. Until then the held output is
-not valid. In the power-up run (``powerup`` bench, clocks running from the
-middle of the supply ramp, one sample kept every 13 cycles) the held output
-was still moving 0.5 us after the ramp at every corner, so the run gave no
-cycle count. At the end of the ramp the hold latch read set at the typical
-corner (1.80 V) and undecided at the slow corner (0.73 V), and the range latch
-read clear at every corner. In the same run the last kept sample moved by 3
-to 4 mV against the one before it at tt and fast, which we have not traced.
-Firmware
-must discard the samples of the first microsecond after power-up and release
+The pump's bias lines carry several picofarads of bypass fed by 20 to 80 uA,
+so they need about 0.4 us after the rails come up. Until then the held output
+is not valid. In the power-up run (``powerup`` bench in the CI run of
+4a65dc0, clocks running from the middle of the supply ramp at +100 ps, one
+sample kept every 13 cycles for 220 cycles, pfd and sampler extracted) the
+held output stayed within 0.5 mV of its final value from cycle 119 at the slow
+corner and from cycle 93 at the fast one. At tt the last samples still stepped
+by 0.7 mV, about the numerical accuracy of that deck, so the run gave no count
+there. At the end of the ramp the hold and range latches read clear at every
+corner. An earlier run's jump of 3 to 4 mV in one sample came
+from ngspice's default truncation tolerance, not from the circuit (design note
+"Pump charge wrong by up to 20 mV at ngspice's default tolerance").
+Firmware must discard the samples of the first microsecond after power-up and release
 hold once before the first sample it keeps.
 
 Capture range
