@@ -13,68 +13,54 @@ Ankjit is an on-chip timing-jitter monitor for a processor die on SKY130 at 1.8 
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit 42c5712 with an empty HOME, which ended SIGNOFF OPEN for both configurations with exit 0. The sampler is simulated from its extracted layout; the pfd, pump, bias and buffer are schematics with estimated wire loads. Rows that are not met are listed, with their reasons, in `signoff/pending`.
+Every figure below comes from one run, `.ci/run` on a clean clone of commit 4a65dc0 with an empty HOME, which ended SIGNOFF OPEN for the whole circuit, the pump and the sampler and SIGNOFF PASS for the pfd with exit 0. The pfd and the sampler are simulated from their extracted layouts; the pump, bias and buffer are schematics, the bias lines and the wires to the sampler with estimated loads. The pump is drawn and passes DRC and LVS, but its extraction runs four to eleven times slower than its schematic and loses short pulses in its leg drivers, so the whole circuit does not use it yet (`extracted_pump` in `signoff/pending`). Decks that read the pump's charge run at a truncation tolerance of 2, because ngspice's default put up to 20 mV of error on a pump pulse (design note "Pump charge wrong by up to 20 mV at ngspice's default tolerance"); figures of earlier runs carry that error. Rows that are not met are listed, with their reasons, in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Met |
 |---|---|---|---|---|---|
-| function_typ (span error) | at most 18% | 15.7% | | | yes |
-| function (span error) | at most 18% | 15.7% | 24.5% | 13.1% | no |
-| gain_wide | 0.9 to 1.3 mV/ps | 1.025 | 0.909 | 1.035 | yes |
-| gain_fine | 3.6 to 5.2 mV/ps | 3.733 | 3.187 | 3.830 | no |
-| residual_wide | at most 3 ps | 16.5 | 17.7 | 15.8 | no |
-| residual_fine | at most 1 ps | 8.19 | 8.56 | 8.34 | no |
-| offset (30 samples, tt) | within 15 ps | 43.2 (mean -6.6, sigma 12.2) | | | no |
-| ripple, worst of 6 cases | at most 5 ps p-p | 15.8 | 26.2 | 16.9 | no |
-| settle | at most 2 mV | 0.74 | 0.86 | 0.80 | yes |
-| droop (100 C) | at most 2 mV | 0.18 | 0.27 | 0.14 | yes |
-| power (fine range) | at most 2 mW | 2.200 | | | no |
+| function_typ (span error) | at most 18% | 11.2% | | | yes |
+| function (span error) | at most 18% | 11.2% | 26.2% | 12.0% | no |
+| gain_wide | 0.9 to 1.3 mV/ps | 1.048 | 0.906 | 1.069 | yes |
+| gain_fine | 3.6 to 5.2 mV/ps | 3.867 | 3.259 | 3.828 | no |
+| residual_wide | at most 3 ps | 7.17 | 23.0 | 16.8 | no |
+| residual_fine | at most 1 ps | 2.77 | 3.92 | 5.37 | no |
+| offset (30 samples, tt) | within 15 ps | 24.0 (mean +0.50, sigma 7.82) | | | no |
+| ripple, worst of 6 cases | at most 5 ps p-p | 11.6 | 18.9 | 11.4 | no (6 of 18 cases met) |
+| settle | at most 2 mV | 0.65 | 0.58 | 0.76 | yes |
+| droop (100 C) | at most 2 mV | 0.18 | 0.18 | 0.17 | yes |
+| power (fine range) | at most 2 mW | 2.767 | | | no |
 | stability, 0.6 and 1.1 V | at least 60 deg | 72.9 | 74.6 | 67.8 | yes |
 | model_track, spectrum | 2%, 1% | not built | | | no |
 | logic_bench, logic_reset, flow_* | 0 | not built | | | no |
 
-Project rows (signoff/ankjit.toml):
+Project rows (signoff/ankjit.toml, and one row for each drawn block in its own configuration):
 
 | Row | Limit | tt | slow | fast | Met |
 |---|---|---|---|---|---|
-| powerup (cycles to a valid held output) | at most 30 | no figure | no figure | no figure | no |
-| pfd_reset_pulse | 100 to 250 ps | 184 | 236 | 153 | yes |
-| pfd_width_error | at most 1 ps | 0.44 | 0.51 | 0.56 | yes |
-| pfd timing windows, hold and fine latches | cycle timing | in window | in window | in window | yes |
-| pfd_zero_width (60 samples, tt) | sigma at most 1 ps | 1.40 | | | no |
-| pump_zero_charge | at most 2 ps | 2.84 | 16.6 | 7.30 | no |
-| pump_supply_charge | at most 20 ps/V | 11.3 | 67.8 | 28.6 | no |
-| pump_ontime_diff | at most 2 ps | 9.71 | 15.3 | 11.9 | no |
-| pump_updn_match | at most 1% | 1.46 | 2.01 | 2.97 | no |
-| pump_swing | at most 1% | 5.41 | 7.36 | 4.30 | no |
-| pump_up_ripple | at most 0.6% | 1.64 | 2.78 | 1.08 | no |
-| pump_memory | at most 0.2% | 0.207 | 0.118 | 0.130 | no |
-| pump_kick | at most 2 mV | 40.7 | 26.1 | 56.0 | no |
+| powerup (cycles to a valid held output) | at most 30 | no figure | 119 | 93 | no |
+| pfd_reset_pulse (extracted pfd) | 100 to 250 ps | 192 | 244 | 166 | yes |
+| pfd_width_error (extracted pfd) | at most 1 ps | 0.60 | 0.93 | 0.88 | yes |
+| pfd timing windows, hold and fine latches (extracted pfd) | cycle timing | in window | in window | in window | yes |
+| pfd_zero_width (60 samples, tt, extracted pfd) | sigma at most 1 ps | 1.47 | | | no |
+| pump_zero_charge | at most 2 ps | 10.3 | 19.5 | 4.12 | no |
+| pump_supply_charge | at most 20 ps/V | 7.21 | 42.2 | 7.39 | no |
+| pump_ontime_diff | at most 2 ps | 20.4 | 25.8 | 14.0 | no |
+| pump_updn_match | at most 1% | 3.29 | 5.80 | 2.05 | no |
+| pump_swing | at most 1% | 5.97 | 7.32 | 5.27 | no |
+| pump_up_ripple | at most 0.6% | 2.37 | 3.18 | 2.18 | no |
+| pump_memory | at most 0.2% | 0.136 | 0.205 | 0.619 | no |
+| pump_kick | at most 2 mV | 47.1 | 32.2 | 65.3 | no |
 | buffer_offset (60 samples, tt) | sigma at most 3.3 mV | 3.24 | | | yes |
 | buffer_power | at most 0.5 mW | 0.497 | | | yes |
 | buffer_ugb | at least 40 MHz | 54.1 | 57.4 | 47.1 | yes |
 | buffer_slew | at least 20 V/us | 29.9 | 25.6 | 34.6 | yes |
 | power_fine_range | at least 0.9 | 1.0 | | | yes |
+| pfd_width_error (signoff/pfd.toml, extracted) | at most 1 ps | 0.60 | 0.93 | 0.88 | yes |
+| pump_dc_match (signoff/pump.toml, extracted) | at most 1% | 1.98 | 5.83 | 0.32 | no |
 | sampler ron_reset (signoff/sampler.toml, extracted) | 265, 400, 190 ohm | 157 | 806 | 91 | no (slow) |
 
-The sampler passes DRC in both decks and LVS, with 192 fF of extracted wiring, and both planted faults (ref and meas swapped at the pfd, a missing via on the hold gate) are caught. Stretch rows (500 MHz) are printed and gate nothing: the delay chain leaves no room at 2 ns, so transfer, offset and ripple read nonsense there, while settle (0.50 mV), droop (0.15 mV) and power (1.49 mW) are met at tt.
+Each drawn block passes DRC in both decks and LVS in its own configuration, and the planted faults are caught: ref and meas swapped at the pfd (whole circuit), a missing via on the sampler's hold gate, a missing via between the pump's P bias diode and ibp, and a pfd master's clocked pull-down wired to the wrong net. Stretch rows (500 MHz) are printed and gate nothing: the pfd's reset leaves no room for a pulse at 2 ns, so transfer, offset and ripple read nonsense there, and those runs keep ngspice's default tolerance; settle (0.71 mV), droop (0.15 mV) and power (2.13 mW) are at tt.
 
-The pump is now drawn too (design note "Pump layout"). It passes DRC in both decks and LVS, carries 1715 fF of extracted wiring (84 fF on vx), and its planted fault (a missing via between the P bias diode and ibp) is caught. Extracted, it loses the bench's 150 ps pulses in its drive chain, so the rows that depend on them read nothing useful; its own row, pump_updn_match, is missed at every corner. Extracted figures from `signoff run signoff/pump.toml`, schematic ones from `signoff sim signoff/pump.toml pump --corner C --schematic`, both at bff2343:
-
-| Row | Limit | tt schematic | tt extracted | slow schematic | slow extracted | fast schematic | fast extracted |
-|---|---|---|---|---|---|---|---|
-| pump_zero_charge | at most 2 ps | 2.75 | 0.349 | 16.5 | 0.74 | 7.38 | 133 |
-| pump_supply_charge | at most 20 ps/V | 11.3 | 438 | 68.1 | 3.31 | 28.6 | 370 |
-| pump_ontime_diff | at most 2 ps | 9.72 | 89.1 | 15.3 | 10.3 | 11.9 | 142 |
-| pump_updn_match | at most 1% | 1.38 | 1.68 | 2.08 | 1.59 | 2.91 | 2.96 |
-| pump_swing | at most 1% | 5.41 | 5.63 | 7.36 | 7.55 | 4.3 | 4.55 |
-| pump_up_ripple | at most 0.6% | 1.64 | 1.73 | 2.78 | 2.86 | 1.08 | 1.17 |
-| pump_memory | at most 0.2% | 0.207 | 0.088 | 0.118 | 1.18 | 0.131 | 0.218 |
-| pump_kick | at most 2 mV | 40.7 | 3.62 | 26.1 | 0.226 | 56 | 22.4 |
-| 150 ps up pulse, wide, on-time |  | 139 | 1.09 | 103 | 1.19 | 164 | 23.5 |
-
-With the drawn pump in the whole circuit, `signoff sim signoff/ankjit.toml top --corner tt` read a span error of 14.05% and gains of 0.994 and 3.782 mV/ps (15.7%, 1.025 and 3.733 in the run above).
-
-The run took 68.5 minutes of wall time and 503.6 CPU-minutes on eight cores. That is far over the 150 CPU-minutes that CI should take, and a two-core machine would not finish within CI's 120 minutes; it is listed in `signoff/pending` as `ci_time`. The decks use gear integration, because the trapezoidal rule rang on the pump's switched nodes (design note "Whole-circuit runs capped at a 10 ps step"), and each clock cycle of a whole-circuit deck costs about 2.8 s of CPU.
+The run took 87.1 minutes of wall time and 602.6 CPU-minutes (user and system time) on eight cores. That is far over the 150 CPU-minutes and the 40 minutes on eight cores that CI should take, and a two-core machine would not finish within CI's 120 minutes; it is listed in `signoff/pending` as `ci_time`. The tighter truncation tolerance raised it from 503.6 CPU-minutes; the KLU solver took back about 13%.
 
 ## Use
 
