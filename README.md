@@ -60,7 +60,7 @@ Project rows (signoff/ankjit.toml, and one row for each drawn block in its own c
 
 Each drawn block passes DRC in both decks and LVS in its own configuration, and the planted faults are caught: ref and meas swapped at the pfd (whole circuit), a missing via on the sampler's hold gate, a missing via between the pump's P bias diode and ibp, and a pfd master's clocked pull-down wired to the wrong net. Stretch rows (500 MHz) are printed and gate nothing: the pfd's reset leaves no room for a pulse at 2 ns, so transfer, offset and ripple read nonsense there, and those runs keep ngspice's default tolerance; settle (0.71 mV), droop (0.15 mV) and power (2.13 mW) are at tt.
 
-The run took 87.1 minutes of wall time and 602.6 CPU-minutes (user and system time) on eight cores. That is far over the 150 CPU-minutes and the 40 minutes on eight cores that CI should take, and a two-core machine would not finish within CI's 120 minutes; it is listed in `signoff/pending` as `ci_time`. The tighter truncation tolerance raised it from 503.6 CPU-minutes; the KLU solver took back about 13%.
+The run took 87.1 minutes of wall time and 602.6 CPU-minutes (user and system time) on eight cores. That is far over the 150 CPU-minutes and the 40 minutes on eight cores that CI should take, and a two-core machine would not finish within CI's 120 minutes; it is listed in `signoff/pending` as `ci_time`. The tighter truncation tolerance, the longer power-up run and the extracted pfd raised it from 503.6 CPU-minutes in the run of 42c5712; the KLU solver took back about 13%.
 
 ## Use
 
