@@ -7,6 +7,11 @@ EDGE = 50e-12           # 0-100% edge of every bench logic source
 RAMP = 5e-9             # supply ramp from zero
 START = 400e-9          # first ref edge; the pump bias lines settle in about 0.4 us
 HOLD_CYCLES = 12        # one held sample covers 12 cycles (47 ns at 250 MHz)
+# A full-scale step on the held output settles within 0.03 mV in 9 cycles at
+# every corner, and a step of a few mV within 7 (design note "Hold windows of
+# the sampled decks"), so transfer, offset and ripple keep shorter windows.
+WINDOW = 9
+SHORT_WINDOW = 7
 READ_EARLY = 0.2e-9     # read vout this long before the release edge
 MAX_STEP = 100e-12      # largest time step; the 10 ps print step would otherwise cap it
 # With ngspice's default truncation tolerance (trtol 7) a pump pulse's charge
@@ -67,20 +72,26 @@ def pwl_lines(head, fields):
     return "\n".join(lines)
 
 
+def window_of(sample):
+    """A sample is its cycle, kept HOLD_CYCLES, or a (cycle, window) pair."""
+    return sample if isinstance(sample, tuple) else (sample, HOLD_CYCLES)
+
+
 def hold_changes(samples, start=START):
     """Hold rises half a cycle before each sample cycle and falls half a cycle before release."""
     changes = []
-    for cycle in samples:
+    for cycle, window in map(window_of, samples):
         changes.append((f"{seconds(start)}+{cycle}*tclk-tclk/2", 1))
-        changes.append((f"{seconds(start)}+{cycle + HOLD_CYCLES}*tclk-tclk/2", 0))
+        changes.append((f"{seconds(start)}+{cycle + window}*tclk-tclk/2", 0))
     return changes
 
 
 def read_lines(reads):
-    """reads is [(tag, skew expression for the record, cycle of the sample)]."""
+    """reads is [(tag, skew expression for the record, sample)], with the sample as in window_of."""
     lines = []
-    for index, (tag, skew, cycle) in enumerate(reads):
-        lines.append(f"let t = start + {cycle + HOLD_CYCLES}*tc - {seconds(READ_EARLY)}")
+    for index, (tag, skew, sample) in enumerate(reads):
+        cycle, window = window_of(sample)
+        lines.append(f"let t = start + {cycle + window}*tc - {seconds(READ_EARLY)}")
         lines.append(f"meas tran held{index} find v(vout) at=$&t")
         lines.append(f"let x = {skew}")
         lines.append(f'echo "sample {tag} $&x $&held{index}"')
@@ -145,15 +156,15 @@ def control(lines, tight=True):
 
 # BENCHES
 
-def sampled_run(order, lead, skew_of):
+def sampled_run(order, lead, skew_of, windows):
     """Skews cycle by cycle: lead cycles, then per sample one sampled cycle
-    followed by HOLD_CYCLES cycles that repeat its skew, so each sample comes
-    after a run at the previous sample's skew."""
+    followed by its window of cycles that repeat its skew, and one released
+    cycle, so each sample comes after a run at the previous sample's skew."""
     skews = [skew_of(order[0])] * lead
     samples = []
-    for value in order:
-        samples.append(len(skews))
-        skews.extend([skew_of(value)] * (HOLD_CYCLES + 1))
+    for value, window in zip(order, windows):
+        samples.append((len(skews), window))
+        skews.extend([skew_of(value)] * (window + 1))
     return skews, samples
 
 
@@ -182,7 +193,7 @@ def transfer():
     for step in range(10, 0, -1):
         fractions += [-step / 10, step / 10]
     span = "(2e-10-1.5e-10*fine)"
-    skews, samples = sampled_run(fractions, 4, lambda f: f"{f}*{span}")
+    skews, samples = sampled_run(fractions, 4, lambda f: f"{f}*{span}", [WINDOW] * len(fractions))
     reads = [("skew", f"{f}*range", cycle) for f, cycle in zip(fractions, samples)]
     text = header("Ankjit transfer bench", "Vfine fine_src 0 pwl(0 0 {ramp} {{vdd*fine}})"
                   .format(ramp=seconds(RAMP)))
@@ -192,8 +203,9 @@ def transfer():
 
 
 def offset():
+    # The zero-skew sample follows the lead at zero skew, so its step is small.
     order = [0.0, 160e-12, -160e-12]
-    skews, samples = sampled_run(order, 4, lambda s: f"{s:g}")
+    skews, samples = sampled_run(order, 4, lambda s: f"{s:g}", [SHORT_WINDOW, WINDOW, WINDOW])
     reads = [("skew", f"{s:g}", cycle) for s, cycle in zip(order, samples)]
     # The wide range is the condition of this row, so the deck ties fine low.
     text = header("Ankjit offset bench", "Vfine fine_src 0 0")
@@ -202,17 +214,20 @@ def offset():
 
 
 def ripple():
-    # Samples 14 cycles apart land on well spread ripple phases at both 10 and 120 MHz.
-    spacing = 14
+    # Ripple samples 8 cycles apart land on well spread ripple phases at both
+    # 10 and 120 MHz. They step the held output by a few mV, so they come
+    # first, after the lead, and the calibration samples last.
     skews = ["skew"] * 4
     samples, reads = [], []
-    plan = [("cal", "160e-12"), ("cal", "-160e-12")] + [("ripple", "skew")] * 8
+    plan = ([("ripple", "skew", SHORT_WINDOW)] * 8
+            + [("cal", "160e-12", WINDOW), ("cal", "-160e-12", WINDOW)])
     record = {"160e-12": "160e-12", "-160e-12": "-160e-12", "skew": "skew_set"}
-    for tag, skew in plan:
-        samples.append(len(skews))
-        reads.append((tag, record[skew], len(skews)))
+    for tag, skew, window in plan:
+        sample = (len(skews), window)
+        samples.append(sample)
+        reads.append((tag, record[skew], sample))
         skews.append(skew)
-        skews.extend(["skew"] * (spacing - 1))
+        skews.extend(["skew"] * window)
     # The wide range is the condition of this row, so the deck ties fine low.
     text = header("Ankjit supply ripple bench", "Vfine fine_src 0 0", ripple=True)
     text = text.replace(".csparam start", ".csparam skew_set = {skew}\n.csparam start")
