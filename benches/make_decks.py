@@ -14,6 +14,10 @@ WINDOW = 9
 SHORT_WINDOW = 7
 READ_EARLY = 0.2e-9     # read vout this long before the release edge
 MAX_STEP = 100e-12      # largest time step; the 10 ps print step would otherwise cap it
+# The droop deck reads a difference of two held values, which a 500 ps cap
+# leaves within 0.01 mV at half the run time (design note "Whole-circuit runs
+# capped at a 10 ps step", section "Droop deck at a 500 ps step cap").
+DROOP_STEP = 500e-12
 # With ngspice's default truncation tolerance (trtol 7) a pump pulse's charge
 # came out up to 20 mV wrong. Decks that read the pump's charge use 2, within
 # 0.8 mV of 1; the hold, droop and power decks keep the default, and so do the
@@ -235,7 +239,7 @@ def ripple():
     return text + control(read_lines(reads))
 
 
-def kept_sample(title, length, reads):
+def kept_sample(title, length, reads, max_step=MAX_STEP):
     """Four cycles at -skew, then the +skew sample is kept to the end while vx
     keeps running at -skew behind the open switch. reads is [(name, delay
     after the hold switch opens)]."""
@@ -245,7 +249,7 @@ def kept_sample(title, length, reads):
     text = header(title, "Vfine fine_src 0 0")
     text += meas_source(skews) + "\n"
     text += level_source("Vhold", "hold_src", changes) + "\n"
-    text += f".tran 10p {{{seconds(START)}+4*tclk+{seconds(length)}}} 0 {seconds(MAX_STEP)}\n"
+    text += f".tran 10p {{{seconds(START)}+4*tclk+{seconds(length)}}} 0 {seconds(max_step)}\n"
     lines = ["let t = start + 4*tc",
              "meas tran opened when v(xdut.trk)=0.9 fall=1 from=$&t",
              'echo "reading opened $&opened"']
@@ -264,7 +268,7 @@ def hold():
 
 def droop():
     return kept_sample("Ankjit held output droop bench", 1.1e-6,
-                       [("v_start", 50e-9), ("v_1us", 1050e-9)])
+                       [("v_start", 50e-9), ("v_1us", 1050e-9)], DROOP_STEP)
 
 
 def power():

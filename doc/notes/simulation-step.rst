@@ -90,3 +90,47 @@ The decks that ``benches/make_decks.py`` writes now use KLU. ``top`` at the
 slow and fast corners gave the held values of the last CI run with it. The
 pump bench does not: with KLU it stopped at 5.05 ns on a time step too small
 at the typical corner, so it keeps the default solver.
+
+Droop deck at a 500 ps step cap
+-------------------------------
+
+The droop deck runs 1.1 us of clocks, the longest of the decks, and reads
+the difference of two held values 1 us apart. We ran it with the step capped
+at 500 ps instead of 100 ps (``signoff sim signoff/ankjit.toml droop`` for
+one cap, and ``ngspice -b`` on a copy of its deck with signoff's
+``.spiceinit`` for the other):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Cap
+     - Time points
+     - Held at 50 ns (V)
+     - Droop (mV)
+   * - tt, +200 ps, 100 C
+     - 100 ps
+     - 46067
+     - 1.0324
+     - 0.18
+   * - tt, +200 ps, 100 C
+     - 500 ps
+     - 41077
+     - 1.03449
+     - 0.173
+   * - fast, -200 ps, 100 C
+     - 100 ps
+     - 44779
+     - 0.656698
+     - 0.110
+   * - fast, -200 ps, 100 C
+     - 500 ps
+     - 38817
+     - 0.658547
+     - 0.110
+
+The edges of every cycle set most of the time points, so the cap saves only
+11 to 13% of them. The held level moves by up to 2.1 mV, because the deck
+keeps ngspice's default truncation tolerance and its pump charge is read
+with that error, but the droop between the two reads moves by less than
+0.01 mV. The droop deck uses the 500 ps cap; no other deck does.
