@@ -69,14 +69,22 @@ XCNP nmid clampn vref vddd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.5
 * PMOS BIAS DIODES
 XPDSRC prep_top ibp vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4 $ four source fingers at 20 uA each, which halves the mismatch that every leg copies
 XPDSWI prep_mid vss prep_top vddd sky130_fd_pr__pfet_01v8 w={2*22/ratio} l=0.18 ad={0.58*22/ratio} as={0.58*22/ratio} pd={4*22/ratio+0.58} ps={4*22/ratio+0.58} m=4 mult=4 $ switch fingers, held on
-XPDCAS ibp ibpc prep_mid vddd sky130_fd_pr__pfet_01v8_lvt w={1.5*22/ratio} l=0.35 ad={0.435*22/ratio} as={0.435*22/ratio} pd={3*22/ratio+0.58} ps={3*22/ratio+0.58} m=4 mult=4 $ cascode fingers
+XPDCAS pcd ibpc prep_mid vddd sky130_fd_pr__pfet_01v8_lvt w={1.5*22/ratio} l=0.35 ad={0.435*22/ratio} as={0.435*22/ratio} pd={3*22/ratio+0.58} ps={3*22/ratio+0.58} m=4 mult=4 $ cascode fingers
+
+* The sources run in triode at the slow corner, where 1 mV more across a leg's source adds about
+* 1% to its current. The diode's cascode drain is therefore held at vref, where the legs' cascode
+* drains sit, instead of at ibp (0.32 V at the slow corner), which had put 19 mV more vsg on the
+* legs' cascodes than on the diode's. The drop's gate sits one vsg of a replica below vref.
+XPDLVL pcd plvl ibp vddd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4 $ wide, so its vsg stays near threshold and vref minus a vsg stays above vss
+XPDREP plvl plvl vref vddd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ denser than the drop, which puts pcd 40 mV under vref at the typical corner, the level that matches up and down
+XPDRSNK plvl ibn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 4 to 13 uA from vref, small against the 50 ohm source
 XPDCASB ibpc ibpc vddd vddd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ ibpc 0.13 V higher than at L = 1.4, so the idle legs' cascodes turn on later as vx rises
 XPCBIAS vddd ibp vddd vddd sky130_fd_pr__pfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4 pF to vddd
 XPCCAS vddd ibpc vddd vddd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3 pF to vddd
 
 * NMOS BIAS DIODES
 XNDSRC nrep_bot ibn vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 m=2 mult=2 $ two source fingers at 20 uA each
-XNDSWI nrep_mid vddd nrep_bot vss sky130_fd_pr__nfet_01v8 w=0.42 l={0.01*floor(0.5+100*0.15*0.42*ratio/(0.5*22))} ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2 $ the resistance of a leg finger at 20 uA, held on, L to the nearest 10 nm that the generator draws
+XNDSWI nrep_mid vddd nrep_bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2 $ held on, drops what a leg switch drops at I_u. The scaled length of 0.21 um dropped 7 to 12 mV less
 XNDCAS ibn ibnc nrep_mid vss sky130_fd_pr__nfet_01v8_lvt w={0.7*22/ratio} l=0.25 ad={0.203*22/ratio} as={0.203*22/ratio} pd={1.4*22/ratio+0.58} ps={1.4*22/ratio+0.58} m=2 mult=2 $ cascode fingers
 XNDCASB ibnc ibnc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ leaves 0.3 V across source and switch
 XNCBIAS vss ibn vss vss sky130_fd_pr__nfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4 pF to vss
