@@ -72,12 +72,9 @@ XPDSWI prep_mid vss prep_top vddd sky130_fd_pr__pfet_01v8 w={2*22/ratio} l=0.18 
 XPDCAS pcd ibpc prep_mid vddd sky130_fd_pr__pfet_01v8_lvt w={1.5*22/ratio} l=0.35 ad={0.435*22/ratio} as={0.435*22/ratio} pd={3*22/ratio+0.58} ps={3*22/ratio+0.58} m=4 mult=4 $ cascode fingers
 
 * The sources run in triode at the slow corner, where 1 mV more across a leg's source adds about
-* 1% to its current. The diode's cascode drain is therefore held at vref, where the legs' cascode
-* drains sit, instead of at ibp (0.32 V at the slow corner), which had put 19 mV more vsg on the
-* legs' cascodes than on the diode's. The drop's gate sits one vsg of a replica below vref.
-XPDLVL pcd plvl ibp vddd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4 $ wide, so its vsg stays near threshold and vref minus a vsg stays above vss
-XPDREP plvl plvl vref vddd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ denser than the drop, which puts pcd 40 mV under vref at the typical corner, the level that matches up and down
-XPDRSNK plvl ibn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 4 to 13 uA from vref, small against the 50 ohm source
+* 1% to its current. The diode's cascode drain is therefore held near vx, as the legs' are, and
+* not at ibp (0.23 V at the slow corner), where its cascode took 19 mV less vsg than a leg's.
+XPDLVL pcd vss ibp vddd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=3 mult=3 $ gate on vss, so pcd sits one vsg up, 0.77 to 0.90 V over the corners
 XPDCASB ibpc ibpc vddd vddd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ ibpc 0.13 V higher than at L = 1.4, so the idle legs' cascodes turn on later as vx rises
 XPCBIAS vddd ibp vddd vddd sky130_fd_pr__pfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4 pF to vddd
 XPCCAS vddd ibpc vddd vddd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3 pF to vddd
