@@ -10,8 +10,9 @@ set pdsrc {2 0.25}
 set pdswi {1.22 0.18}
 set pdcas {0.92 0.35}
 set pdcasb {1.5 1}
+set pdlvl {5 0.35}
 set ndsrc {1.25 0.5}
-set ndswi {0.42 0.21}
+set ndswi {0.42 0.25}
 set ndcas {0.43 0.25}
 set ndcasb {1 3}
 set pcbias {24 20}
@@ -620,6 +621,7 @@ fet pdsrc pfet_01v8 {*}$pdsrc 6 viagt 100 viagb 100
 fet pdswi pfet_01v8 {*}$pdswi 4 viagt 100 viagb 100
 fet pdcas pfet_01v8_lvt {*}$pdcas 4 viagt 100 viagb 100
 fet pdcasb pfet_01v8_lvt {*}$pdcasb 1 viagt 100 viagb 100
+fet pdlvl pfet_01v8_lvt {*}$pdlvl 3 viagt 100 viagb 100
 fet ndcas nfet_01v8_lvt {*}$ndcas 2 viagt 100 viagb 100
 fet ndcasb nfet_01v8_lvt {*}$ndcasb 1 viagt 100 viagb 100
 fet ndswi nfet_01v8 {*}$ndswi 2 viagt 100 viagb 100
@@ -645,15 +647,19 @@ set x_vref -1.5
 set x_clampp -0.5
 set x_finelb 0.5
 set x_clampn 1.5
-set x_ibp -2.3
 set x_ibn 2.3
 
 proc diodes {} {
-    global yA yB yC yD yE yF x_vss x_vdd x_ibp x_ibn
+    global yA yB yC yD yE yF x_vss x_vdd x_ibn
     put d.psrc pdsrc 0 $yA
     put d.pswi pdswi 0 $yB
     put d.pcas pdcas 0 $yC
     put d.pcasb pdcasb 5.0 $yC
+
+    # The drop device stands left of the switch row, its gate pads level with
+    # the switch's vss pads, so one strap takes both to the vss rail.
+    set y_lvl [expr {[pad_y d.pswi b] + [lindex $::pdlvl 0] / 2.0 + [k pdlvl gap] + 0.115}]
+    put d.plvl pdlvl -5.0 $y_lvl
     put d.ncas ndcas 0 $yD
     put d.ncasb ndcasb 4.6 $yD
     put d.nswi ndswi 0 $yE
@@ -712,12 +718,20 @@ proc diodes {} {
     rect metal1 [expr {5.0 - 0.5}] [top d.pcasb] [expr {5.0 + 0.5}] [top d.psrc]
     rect metal1 [expr {4.6 - 0.5}] [bottom d.nsrc] [expr {4.6 + 0.5}] [bottom d.ncasb]
 
-    # The P cascode's drain climbs to ibp on metal2 beside the stack, and the
-    # N cascode's drain drops to ibn.
+    # The P cascode's drain (pcd) runs left on metal2 to the drop device's
+    # sources, whose drains meet ibp where their strips cross its line. The N
+    # cascode's drain drops to ibn.
+    comb d.plvl [alternate 3 t b]
     lassign [d d.pcas b] l r i o
-    rect metal2 [expr {$x_ibp - 0.2}] $o $r $i
-    rect metal2 [expr {$x_ibp - 0.2}] $o [expr {$x_ibp + 0.2}] $yA
-    via via2 $x_ibp $yA
+    set x_pcd [sx d.plvl 3]
+    rect metal2 [expr {$x_pcd - 0.2}] $o $r $i
+    lassign [d d.plvl b] l2 r2 i2 o2
+    rect metal2 [expr {$x_pcd - 0.2}] $o [expr {$x_pcd + 0.13}] $i2
+    foreach k {0 2} { via via2 [sx d.plvl $k] $yA }
+    gate d.plvl b [fingers 0 2] $x_vss
+    pads d.plvl
+    rect metal1 [expr {[d d.plvl x] - 0.5}] [top d.plvl] [expr {[d d.plvl x] + 0.5}] [top d.psrc]
+    rect nwell [expr {[d d.plvl x] - [d d.plvl hx] - 0.265}] [expr {[bottom d.plvl] - 0.265}] -1.7 [top d.psrc]
     lassign [d d.ncas t] l r i o
     rect metal2 $l $i [expr {$x_ibn + 0.2}] $o
     rect metal2 [expr {$x_ibn - 0.2}] $yF [expr {$x_ibn + 0.2}] $o
