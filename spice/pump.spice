@@ -73,7 +73,7 @@ XPDCAS pcd ibpc prep_mid vddd sky130_fd_pr__pfet_01v8_lvt w={1.5*22/ratio} l=0.3
 
 * The sources run in triode at the slow corner, where 1 mV more across a leg's source adds about
 * 1% to its current. The diode's cascode drain is therefore held near vx, as the legs' are, and
-* not at ibp (0.23 V at the slow corner), where its cascode took 19 mV less vsg than a leg's.
+* not at ibp (0.32 V at the slow corner before), where its cascode took 19 mV less vsg than a leg's.
 XPDLVL pcd vss ibp vddd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=3 mult=3 $ gate on vss, so pcd sits one vsg up, 0.77 to 0.90 V over the corners
 XPDCASB ibpc ibpc vddd vddd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ ibpc 0.13 V higher than at L = 1.4, so the idle legs' cascodes turn on later as vx rises
 XPCBIAS vddd ibp vddd vddd sky130_fd_pr__pfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4 pF to vddd
