@@ -59,7 +59,7 @@ digit.
      - 1.144
      - 0.632
 
-- The source fingers run deep in triode at the slow corner (|vth| 0.99 V,
+- The source fingers run deep in triode at the slow corner (threshold magnitude 0.99 V,
   vsg 1.38 V, vds a third of vdsat). Their current then follows vds, and
   1 mV more across a leg's source adds about 1% to its current.
 - ibpc and the cascode's vsg set what is left for source and switch. The
@@ -168,7 +168,7 @@ given.
 
 - Neither of the third attempt's proposals reaches 1% at the slow corner. A
   longer XPDCASB and wider sources both add headroom, but the slow corner
-  stays 1.6 to 4.4% off and the fast one moves past 1%. Trimming the
+  stays 1.6 to 5.1% off and the fast one moves past 1%. Trimming the
   diode's cascode width cannot hold all three corners, because the source's
   gain from vds changes with the corner.
 - The replica version drew 4 to 13 uA from vref, and its sink (an ibn
