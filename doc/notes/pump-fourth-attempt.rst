@@ -59,9 +59,9 @@ digit.
      - 1.144
      - 0.632
 
-- The source fingers run deep in triode at the slow corner (threshold magnitude 0.99 V,
-  vsg 1.38 V, vds a third of vdsat). Their current then follows vds, and
-  1 mV more across a leg's source adds about 1% to its current.
+- The source fingers run deep in triode at the slow corner (threshold
+  0.99 V, vsg 1.38 V, vds a third of vdsat). Their current then follows vds,
+  and 1 mV more across a leg's source adds about 1% to its current.
 - ibpc and the cascode's vsg set what is left for source and switch. The
   diode's cascode has 1.14 V across it and a leg's 0.63 V, and the short
   LVT cascode (L = 0.35) needs 19 mV more vsg at the lower vds. A leg's
