@@ -206,11 +206,11 @@ run of its decks here is named. This attempt's come from commit f05f69f
      - 1
    * - gain_wide (mV/ps)
      - 1.048 / 0.906 / 1.069
-     - 1.061 / 0.910 / not run
+     - 1.061 / 0.910 / 1.075
      - 0.9 to 1.3
    * - residual_wide (ps)
      - 7.17 / 23.0 / 16.8
-     - 6.78 / 27.8 / not run
+     - 6.78 / 27.8 / 16.8
      - 3
    * - gain_fine (mV/ps)
      - 3.87 / 3.26 / 3.83
@@ -222,19 +222,20 @@ run of its decks here is named. This attempt's come from commit f05f69f
      - 1
    * - pump_updn_match (%)
      - 3.29 / 5.80 / 2.05
-     - 1.97 / 0.53 / not run
+     - 1.97 / 0.53 / 1.98
      - 1
    * - pump_swing (%)
      - 5.97 / 7.32 / 5.27
-     - 6.12 / 7.68 / not run
+     - 6.12 / 7.68 / 5.32
      - 1
 
 The extracted pump's pump_dc_match (``signoff run signoff/pump.toml``) is
 given under "Layout".
 
 The other rows of the pump bench, worse of the two ranges, third attempt
-against this attempt (the third attempt's from runs of this attempt's bench
-decks with its netlist, which reproduce the CI run's match and swing):
+against this attempt. The third attempt's tt and slow figures come from runs
+of this attempt's bench decks with its netlist, which reproduce the CI run's
+match and swing, and its fast figures from the CI run of 4a65dc0:
 
 .. list-table::
    :header-rows: 1
@@ -242,30 +243,37 @@ decks with its netlist, which reproduce the CI run's match and swing):
    * - Row
      - tt
      - slow
+     - fast
      - limit
    * - pump_zero_charge (ps)
      - 10.3 / 14.6
      - 19.5 / 26.6
+     - 4.12 / 2.93
      - 2
    * - pump_supply_charge (ps/V)
      - 7.2 / 20.0
      - 42.2 / 30.3
+     - 7.39 / 10.8
      - 20
    * - pump_ontime_diff (ps)
      - 20.4 / 23.2
      - 25.8 / 26.7
+     - 14.0 / 15.3
      - 2
    * - pump_up_ripple (%)
      - 2.37 / 2.42
      - 3.18 / 4.05
+     - 2.18 / 2.24
      - 0.6
    * - pump_memory (%)
      - 0.136 / 0.196
      - 0.205 / 0.500
+     - 0.619 / 0.499
      - 0.2
    * - pump_kick (mV)
      - 47.1 / 47.6
      - 32.2 / 33.4
+     - 65.3 / 65.5
      - 2
 
 At the slow corner, with this attempt, the diode and leg 1 read source vds
@@ -329,8 +337,10 @@ mV/ps and 23.0 ps.
   20.4 to 23.2 ps). The up pulse's effective on-time is 15 to 25 ps longer
   than the down pulse's, and the third attempt's low up current offset part
   of that. This reading is not traced further.
-- Not run on this attempt: ``transfer`` and the pump bench at the fast
-  corner, ``top``, ``offset``, ``power``, ``ripple``, ``powerup`` and
+- At the fast corner the wide range is unchanged (1.075 mV/ps, 16.8 ps),
+  with the third attempt's sag of 10 to 17 ps between -120 and 0 ps.
+- Not run on this attempt: the fine ``transfer`` at the fast corner,
+  ``top``, ``offset``, ``power``, ``ripple``, ``powerup`` and
   ``stability``. XPDLVL carries the diode's own current and adds none. The
   legs' DC up current rose by 2.6% (tt) and 7.2% (slow), the down current by
   1.0% and 1.4%.
