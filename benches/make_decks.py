@@ -11,9 +11,10 @@ READ_EARLY = 0.2e-9     # read vout this long before the release edge
 MAX_STEP = 100e-12      # largest time step; the 10 ps print step would otherwise cap it
 # With ngspice's default truncation tolerance (trtol 7) a pump pulse's charge
 # came out up to 20 mV wrong. Decks that read the pump's charge use 2, within
-# 0.8 mV of 1; the hold, droop and power decks keep the default, and so do the
-# 500 MHz stretch runs, where the pfd's reset leaves no room for a pulse.
-TIGHT = ["if tc > 3e-9", "option trtol=2", "end"]
+# 0.8 mV of 1; the power-up deck, which judges charge to 0.5 mV, uses 1. The
+# hold, droop and power decks keep the default, and so do the 500 MHz stretch
+# runs, where the pfd's reset leaves no room for a pulse.
+TRTOL = 2
 POWERUP_START = 2e-9    # first ref edge of the power-up run, during the supply ramp
 
 # Clock, hold and fine waveforms are PWL sources whose times are expressions
@@ -138,8 +139,8 @@ def tran(cycles, start=START):
     return f".tran 10p {{{seconds(start)}+{cycles}*tclk}} 0 {seconds(MAX_STEP)}"
 
 
-def control(lines, tight=True):
-    setup = TIGHT if tight else []
+def control(lines, tight=True, trtol=TRTOL):
+    setup = ["if tc > 3e-9", f"option trtol={trtol}", "end"] if tight else []
     return ".control\n" + "\n".join(setup + ["run"] + lines) + "\n.endc\n.end\n"
 
 
@@ -313,7 +314,7 @@ def powerup():
              'echo "reading finel_at_ramp $&finelramp"',
              'echo "reading vddd_at_ramp $&vdddramp"']
     reads = [("powerup", str(cycle), cycle) for cycle in samples]
-    return text + control(lines + read_lines(reads))
+    return text + control(lines + read_lines(reads), trtol=1)
 
 
 BENCHES = {"top": top, "transfer": transfer, "offset": offset,
