@@ -248,11 +248,13 @@ sampler):
 
 The last samples are those of cycles 119 to 197, every 13 cycles. At tt they
 wander by up to 0.58 mV in pairs of equal values, long after the bias lines
-have settled, and by 0.26 mV at fast. That is the 0.5 mV of the
-row itself, so the row cannot pass at tt until the wander is found, whatever
-the bias does. A copy of the tt deck with a hundredfold tighter charge
-tolerance (chgtol 1e-16) is meant to show whether the wander is numerical.
-Its result is not in this note yet.
+have settled, and by 0.26 mV at fast. The wander is numerical. A copy of the
+tt deck that signoff wrote, with ``chgtol=1e-16`` added to trtol 1 and run by
+``ngspice -b``, held these samples within 0.044 mV of each other (0.967105
+to 0.967149 V), 0.4 mV above the trtol 1 run, and gave 106 cycles instead of
+158. It took 37.8 minutes of CPU against 13.9. The committed deck keeps
+trtol 1 alone, because the added time falls on CI, so its tt figure carries
+this error.
 
 Clocks from 120 ns
 ------------------
@@ -311,5 +313,8 @@ bias and buffer):
 The held values move by 4.7 to 75.7 mV with the earlier start, against the
 0.2 mV allowed, so START stays at 400 ns. Note that the function row already
 fails at the slow corner with the 400 ns start, where ibp is still 5.6 mV
-low when the clocks start. We did not check how much of the 26.2% that
-accounts for.
+low when the clocks start. A copy of the deck with START = 600 ns moved the
+slow-corner held values by -0.45 to -1.41 mV against 400 ns (0.97763,
+0.70766, 0.65931 and 0.91998 V) and the span error only from 26.2% to 25.9%.
+The late bias is therefore not what fails that row, but 400 ns is not enough
+at slow for the 0.2 mV either.
