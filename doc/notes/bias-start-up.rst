@@ -252,9 +252,11 @@ have settled, and by 0.26 mV at fast. The wander is numerical. A copy of the
 tt deck that signoff wrote, with ``chgtol=1e-16`` added to trtol 1 and run by
 ``ngspice -b``, held these samples within 0.044 mV of each other (0.967105
 to 0.967149 V), 0.4 mV above the trtol 1 run. By the row's rule that is 106
-cycles instead of 158. It took 37.8 minutes of CPU against 13.9. The
-committed deck keeps trtol 1 alone, because the added time falls on CI, so
-its tt figure carries this error.
+cycles instead of 158. It took 37.8 minutes of CPU against 13.9. With
+``chgtol=1e-15`` the same samples stayed within 0.09 mV (0.967132 to
+0.967222 V), again 106 cycles, in 27.3 minutes. The committed deck keeps
+trtol 1 alone, because the added time falls on CI, so its tt figure carries
+this error.
 
 Clocks from 120 ns
 ------------------
