@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all decks decks-check test check signoff layout layout-plot pfd-plot corners stretch capture crossings clean
+.PHONY: all decks decks-check test check signoff layout pump-merged layout-plot pfd-plot corners stretch capture crossings clean
 
 # Whole circuit at the typical corner: held outputs and span error
 all: layout
@@ -38,6 +38,13 @@ layout:
 	$(MAGIC) layout/sampler.tcl
 	$(MAGIC) layout/pump.tcl
 	$(MAGIC) layout/pfd.tcl
+
+# The pump's extraction with each device's parallel fingers merged into one
+# multiplied instance, as the schematic has them, for the whole-circuit runs
+pump-merged: layout
+	$(SIGNOFF) extract signoff/pump.toml pump
+	@mkdir -p build/merged
+	$(PYTHON) layout/merge.py build/extracted/pump.spice build/merged/pump.spice
 
 # Pictures of the drawn blocks for the docs
 layout-plot: layout
