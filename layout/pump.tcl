@@ -73,7 +73,7 @@ proc fet {kind type w l nf args} {
     set name [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf $nf {*}$args]
     units microns
     set bbox [cellname property $name FIXED_BBOX]
-    set ::kind($kind) [dict create name $name w $w l $l nf $nf \
+    set ::kind($kind) [dict create name $name type $type w $w l $l nf $nf \
         hx [lindex $bbox 2] hy [lindex $bbox 3] \
         pitch [expr {max($l, 0.19) + 0.29}] \
         gap [expr {[string match p* $type] ? 0.205 : 0.16}] \
@@ -124,6 +124,7 @@ proc comb {id dirs {tie {}}} {
             lassign [bar $id $side] inner outer
             rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $outer
         }
+        dict set ::dev($id) dirs $dirs
         if {$xs eq {}} continue
         lassign [bar $id $side] inner outer
         set left [expr {[lindex $xs 0] - 0.13}]
@@ -230,11 +231,15 @@ proc bar_join {upper lower} {
     rect metal2 [expr {min($l1, $l2)}] $o2 [expr {max($r1, $r2)}] $o1
 }
 
-# inverter-style column: P on the lower rail, N under the upper one
-proc column_join {lower upper x} {
+# inverter-style column: P on the lower rail, N under the upper one. The
+# join sits at the left end of the two bars' overlap, and its x is returned
+# for the vias that take the output away.
+proc column_join {lower upper} {
     lassign [d $lower t] l1 r1 i1 o1
     lassign [d $upper b] l2 r2 i2 o2
+    set x [expr {max($l1, $l2) + 0.13}]
     rect metal2 [expr {$x - 0.13}] $i1 [expr {$x + 0.13}] $i2
+    return $x
 }
 
 # gate pad of a one-finger device jogged right to a via stack at height y
@@ -249,11 +254,46 @@ proc gate_jog {id side y to {reach 1.1}} {
     return $xv
 }
 
+# Gates shorter than 0.35 um with several fingers have their pads on
+# alternate sides (odd fingers on top). Both straps rise to a metal3 patch at
+# the right end. Each strap's via sits on a strip that leaves the other way.
+proc straps {id} {
+    set nf [d $id nf]
+    set odd [fingers 1 [expr {$nf - 1}] 2]
+    set even [fingers 0 [expr {$nf - 1}] 2]
+    set high $nf
+    set low [expr {$nf - 1}]
+    if {[string index [d $id dirs] $nf] eq "t"} { lassign [list $low $high] high low }
+    set yt [gate $id t $odd [sx $id $high]]
+    set yb [gate $id b $even [sx $id $low]]
+    rect metal3 [expr {[sx $id [expr {$nf - 1}]] - 0.19}] $yb [expr {[sx $id $nf] + 0.19}] $yt
+}
+
+# metal1 from the nearest pad on one side to x
+proc pad_reach {id side x} {
+    set best {}
+    for {set f 0} {$f < [d $id nf]} {incr f} {
+        if {[d $id nf] > 1 && ($f % 2) != ($side eq "t")} continue
+        if {$best eq "" || abs([fx $id $f] - $x) < abs([fx $id $best] - $x)} { set best $f }
+    }
+    set y [pad_y $id $side]
+    set xf [fx $id $best]
+    rect metal1 [expr {min($x, $xf) - 0.145}] [expr {$y - 0.115}] [expr {max($x, $xf) + 0.145}] [expr {$y + 0.115}]
+}
+
 # gate joined from the lower device's top pad to the upper device's bottom pad
 proc gate_column {lower upper y to} {
-    set x [fx $lower 0]
+    set x [d $lower x]
+    foreach id [list $lower $upper] {
+        if {[d $id nf] > 1} { straps $id }
+    }
+    pad_reach $lower t $x
+    pad_reach $upper b $x
     rect metal1 [expr {$x - 0.145}] [expr {[pad_y $lower t] - 0.115}] [expr {$x + 0.145}] [expr {[pad_y $upper b] + 0.115}]
-    return [gate_jog $lower t $y $to]
+    set xv [expr {$x + 1.1}]
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.13}] [expr {$xv + 0.16}] [expr {$y + 0.13}]
+    stack $xv $y 1 $to 1
+    return $xv
 }
 
 # DEVICE KINDS
@@ -266,24 +306,28 @@ fet nswi nfet_01v8 0.5 0.15 22 viagt 100 viagb 100
 fet nsrc nfet_01v8 1.25 0.5 38 viagt 100 viagb 100
 
 # up drive, P on the lower rail and N under the upper one
-fet nandp pfet_01v8 1.5 0.15 1 viagb 100
-fet upinv1p pfet_01v8 6 0.15 1 viagb 100
-fet upinv2p pfet_01v8 12 0.15 1 viagb 100
-fet kickp pfet_01v8 9.17 0.5 1 viagb 100
+# The wide stages are folded into fingers of 3 um (P) and 1.5 um (N), which
+# keeps the block short and the joins between its rows a few microns long.
+# The kick dummy is two tall fingers, so leg 2 clears the range drivers.
+fet nandp pfet_01v8 2.25 0.15 1 viagb 100
+fet upinv1p pfet_01v8 3 0.15 4 viagb 100
+fet upinv2p pfet_01v8 3 0.15 4 viagb 100
+fet kickp pfet_01v8 4.585 0.5 2 viagb 100
 fet clamppfet pfet_01v8_lvt 2 0.35 1 viagb 100
-fet nandn nfet_01v8 1.5 0.15 1 viagt 100
-fet upinv1n nfet_01v8 3 0.15 1 viagt 100
-fet upinv2n nfet_01v8 6 0.15 1 viagt 100
+fet nandn nfet_01v8 1.5 0.15 2 viagt 100
+fet upinv1n nfet_01v8 1.5 0.15 3 viagt 100
+fet upinv2n nfet_01v8 1.5 0.15 4 viagt 100
 fet clampnfet nfet_01v8_lvt 1 0.15 1 viagt 100
 
 # down drive, N on the upper rail and P on the lower one
+# The NOR's P devices and the last P stage are folded as well.
 fet norn nfet_01v8 1.3 0.15 1 viagt 100
 fet dninv1n nfet_01v8 1.75 0.15 1 viagt 100
 fet dninv2n nfet_01v8 2.75 0.15 1 viagt 100
 fet kickn nfet_01v8 5 1 1 viagt 100
-fet norp pfet_01v8 4.5 0.15 1 viagb 100
+fet norp pfet_01v8 2.25 0.15 3 viagb 100
 fet dninv1p pfet_01v8 3.2 0.15 1 viagb 100
-fet dninv2p pfet_01v8 5 0.15 1 viagb 100
+fet dninv2p pfet_01v8 2.5 0.15 4 viagb 100
 
 # ROWS
 # Rings of a stack are 1.2 um apart, centre to centre. vx runs in the band of
@@ -298,20 +342,27 @@ set yE [expr {$yD - [k ncas hy] - $ring_gap - [k nswi hy]}]
 set yF [expr {$yE - [k nswi hy] - $ring_gap - [k nsrc hy]}]
 
 # Driver blocks start 1 um from the outer rings of the stack, so that their
-# bars clear the source rows' bars. P and N rings are 1.6 um apart in the
-# tallest column.
+# bars clear the source rows' bars. The up block is 14 um tall because the
+# range and clamp drivers above the diode column need six crossing lines
+# between their rows. The down block keeps the height of its first drawing,
+# on which its crossing lines were placed.
 set vdd_up [expr {$yA + [k psrc hy] + 1.0}]
-set vss_up [expr {$vdd_up + 2 * [k upinv2p hy] + 1.6 + 2 * [k upinv2n hy]}]
+set vss_up [expr {$vdd_up + 14.0}]
+set p_row 0
+foreach part {clamppfet nandp upinv1p upinv2p kickp} { set p_row [expr {max($p_row, 2 * [k $part hy])}] }
 set vss_dn [expr {$yF - [k nsrc hy] - 1.0}]
-set vdd_dn [expr {$vss_dn - 2 * [k dninv2p hy] - 1.6 - 2 * [k dninv2n hy]}]
+set vdd_dn [expr {$vss_dn - 12.58}]
+set dn_p_row 0
+foreach part {clamppfet norp dninv1p dninv2p} { set dn_p_row [expr {max($dn_p_row, 2 * [k $part hy])}] }
 
 # heights of the nets that cross the driver columns
-set y_upn [expr {$vdd_up + 9.5}]
-set y_up [expr {$vss_up - 3.2}]
-set y_en [expr {$vdd_up + 12.0}]
-set y_pgate [expr {$vdd_up + 2 * [k upinv2p hy] + 0.35}]
-set y_upd [expr {$y_pgate + 0.9}]
-set y_clampn_up [expr {$vss_up - 3.2}]
+# Up block levels sit between the P bars (5 um) and the N bars (10.6 um).
+set y_pgate [expr {$vdd_up + 5.6}]
+set y_upd [expr {$vdd_up + 6.6}]
+set y_upn [expr {$vdd_up + 7.6}]
+set y_up [expr {$vdd_up + 8.6}]
+set y_en [expr {$vdd_up + 8.6}]
+set y_clampn_up [expr {$vdd_up + 6.6}]
 set y_dnb [expr {$vdd_dn + 6.2}]
 set y_ngate [expr {$vdd_dn + 6.8}]
 set y_dnor [expr {$vdd_dn + 7.0}]
@@ -326,8 +377,8 @@ set half_leg 15.8
 # ::leg(n) for the lines above and below.
 proc leg {n x {first 0}} {
     global yA yB yC yD yE yF vdd_up vss_up vss_dn vdd_dn
-    global y_upn y_up y_en y_pgate y_upd y_clampn_up
-    global y_dnb y_ngate y_dnor y_dnd y_enb y_nmid y_clampp_dn half_leg
+    global y_upn y_up y_en y_pgate y_upd y_clampn_up p_row
+    global y_dnb y_ngate y_dnor y_dnd y_enb y_nmid y_clampp_dn half_leg dn_p_row
 
     # current path
     put $n.psrc psrc $x $yA
@@ -393,9 +444,9 @@ proc leg {n x {first 0}} {
     set c0 [expr {$x - 13.0}]
     set c1 [expr {$x - 8.4}]
     set c2 [expr {$x - 4.8}]
-    set c3 [expr {$x - 1.2}]
-    set c4 [expr {$x + 2.4}]
-    set c5 [expr {$x + 6.4}]
+    set c3 [expr {$x - 1.3}]
+    set c4 [expr {$x + 2.7}]
+    set c5 [expr {$x + 6.6}]
     foreach {id kind column} {clampp clamppfet 0 p1 nandp 1 p2 nandp 2 p3 upinv1p 3 p4 upinv2p 4 kp kickp 5} {
         put $n.$id $kind [set c$column] [expr {$vdd_up + [k $kind hy]}]
     }
@@ -405,18 +456,18 @@ proc leg {n x {first 0}} {
     comb $n.clampp tb
     comb $n.clampn bt
     comb $n.p1 tb b
-    comb $n.n1 bt
+    comb $n.n1 [alternate 2 b t]
     comb $n.p2 tb b
-    comb $n.n2 tb t
-    comb $n.p3 tb b
-    comb $n.n3 bt t
-    comb $n.p4 tb b
-    comb $n.n4 bt t
-    comb $n.kp tt
-    column_join $n.p1 $n.n1 [sx $n.p1 0]
-    column_join $n.p3 $n.n3 [sx $n.p3 0]
-    column_join $n.p4 $n.n4 [sx $n.p4 0]
-    column_join $n.clampp $n.clampn [sx $n.clampp 0]
+    comb $n.n2 [alternate 2 t b] t
+    comb $n.p3 [alternate 4 t b] b
+    comb $n.n3 [alternate 3 b t] t
+    comb $n.p4 [alternate 4 t b] b
+    comb $n.n4 [alternate 4 b t] t
+    comb $n.kp ttt
+    set j1 [column_join $n.p1 $n.n1]
+    set j3 [column_join $n.p3 $n.n3]
+    set j4 [column_join $n.p4 $n.n4]
+    column_join $n.clampp $n.clampn
 
     # up and en
     set xu [gate_column $n.p1 $n.n1 $y_up 3]
@@ -434,40 +485,40 @@ proc leg {n x {first 0}} {
 
     # upn: both NAND drains to the first inverter
     set xg [gate_column $n.p3 $n.n3 $y_upn 3]
-    via via2 [sx $n.p1 0] $y_upn
+    via via2 $j1 $y_upn
     lassign [d $n.p2 t] l r i o
     rect metal2 [expr {[sx $n.p2 0] - 0.13}] $i [expr {[sx $n.p2 0] + 0.13}] [expr {$y_upn + 0.19}]
     via via2 [sx $n.p2 0] $y_upn
-    rect metal3 [expr {[sx $n.p1 0] - 0.19}] [expr {$y_upn - 0.165}] $xg [expr {$y_upn + 0.165}]
+    rect metal3 [expr {$j1 - 0.19}] [expr {$y_upn - 0.165}] $xg [expr {$y_upn + 0.165}]
 
-    # ups: the NAND's series node
+    # ups: the NAND's series node. The lower N device's bar runs out on
+    # metal2 and rises between the columns, clear of its gate patch.
     lassign [d $n.n1 t] l r i o
     set y1 [expr {($i + $o) / 2.0}]
     via via2 [sx $n.n1 1] $y1
     lassign [d $n.n2 b] l r i o
+    set xs [expr {($c1 + $c2) / 2.0}]
+    rect metal2 [expr {$xs - 0.2}] [expr {min($i, $o)}] $r [expr {max($i, $o)}]
     set y2 [expr {($i + $o) / 2.0}]
-    via via2 [sx $n.n2 1] $y2
-    rect metal3 [expr {[sx $n.n1 1] - 0.19}] [expr {$y1 - 0.165}] [expr {[sx $n.n2 1] + 0.19}] [expr {$y1 + 0.165}]
-    rect metal3 [expr {[sx $n.n2 1] - 0.19}] $y2 [expr {[sx $n.n2 1] + 0.19}] $y1
+    via via2 $xs $y2
+    rect metal3 [expr {[sx $n.n1 1] - 0.19}] [expr {$y1 - 0.165}] [expr {$xs + 0.19}] [expr {$y1 + 0.165}]
+    rect metal3 [expr {$xs - 0.19}] $y2 [expr {$xs + 0.19}] $y1
 
     # upd: first inverter to the second and to the kick dummy
     set xg [gate_column $n.p4 $n.n4 $y_upd 3]
-    via via2 [sx $n.p3 0] $y_upd
+    via via2 $j3 $y_upd
     lassign [d $n.kp t] l r i o
     rect metal2 $l $i $r [expr {$y_upd + 0.19}]
     via via2 [sx $n.kp 0] $y_upd
-    rect metal3 [expr {[sx $n.p3 0] - 0.19}] [expr {$y_upd - 0.165}] [expr {[sx $n.kp 0] + 0.19}] [expr {$y_upd + 0.165}]
+    rect metal3 [expr {$j3 - 0.19}] [expr {$y_upd - 0.165}] [expr {[sx $n.kp 0] + 0.19}] [expr {$y_upd + 0.165}]
 
     # The kick dummy's gate drops to the ibp line on metal3.
-    set yk [pad_y $n.kp b]
-    set pad [d $n.kp pad]
     set xk [fx $n.kp 0]
-    rect metal1 [expr {$xk - $pad}] [expr {$yk - 0.115}] [expr {$xk + $pad}] [expr {$yk + 0.115}]
-    stack $xk $yk 1 3
+    set yk [gate $n.kp b [fingers 0 1] $xk]
     rect metal3 [expr {$xk - 0.19}] $yA [expr {$xk + 0.19}] $yk
 
     # pgate: second inverter down to the switch on metal4
-    set xp [sx $n.p4 0]
+    set xp $j4
     stack $xp $y_pgate 2 4
     rect metal4 [expr {$xp - 0.2}] $yB [expr {$xp + 0.2}] $y_pgate
     via via3 $xp $yB
@@ -509,18 +560,18 @@ proc leg {n x {first 0}} {
     comb $n.cnn bt
     comb $n.cnp tb
     comb $n.m1 bt t
-    comb $n.q1 tb
+    comb $n.q1 [alternate 3 t b]
     comb $n.m2 bt t
-    comb $n.q2 tb b
+    comb $n.q2 [alternate 3 t b] b
     comb $n.m3 bt t
     comb $n.q3 tb b
     comb $n.m4 bt t
-    comb $n.q4 tb b
+    comb $n.q4 [alternate 4 t b] b
     comb $n.kn bb
-    column_join $n.q1 $n.m1 [sx $n.q1 0]
-    column_join $n.q3 $n.m3 [sx $n.q3 0]
-    column_join $n.q4 $n.m4 [sx $n.q4 0]
-    column_join $n.cnp $n.cnn [sx $n.cnp 0]
+    set j1 [column_join $n.q1 $n.m1]
+    set j3 [column_join $n.q3 $n.m3]
+    set j4 [column_join $n.q4 $n.m4]
+    column_join $n.cnp $n.cnn
 
     # dnb and enb
     set xd [gate_column $n.q1 $n.m1 $y_dnb 3]
@@ -546,17 +597,17 @@ proc leg {n x {first 0}} {
 
     # dnor: both NOR drains to the first inverter
     set xg [gate_column $n.q3 $n.m3 $y_dnor 3]
-    via via2 [sx $n.q1 0] $y_dnor
+    via via2 $j1 $y_dnor
     lassign [d $n.m2 b] l r i o
     rect metal2 [expr {[sx $n.m2 0] - 0.13}] [expr {$y_dnor - 0.19}] [expr {[sx $n.m2 0] + 0.13}] $i
     via via2 [sx $n.m2 0] $y_dnor
-    rect metal3 [expr {[sx $n.q1 0] - 0.19}] [expr {$y_dnor - 0.165}] $xg [expr {$y_dnor + 0.165}]
+    rect metal3 [expr {$j1 - 0.19}] [expr {$y_dnor - 0.165}] $xg [expr {$y_dnor + 0.165}]
 
     # dnd: first inverter to the second and to the kick dummy
     set xg [gate_column $n.q4 $n.m4 $y_dnd 3]
-    via via2 [sx $n.q3 0] $y_dnd
+    via via2 $j3 $y_dnd
     via via2 [sx $n.kn 0] $y_dnd
-    rect metal3 [expr {[sx $n.q3 0] - 0.19}] [expr {$y_dnd - 0.165}] [expr {[sx $n.kn 0] + 0.19}] [expr {$y_dnd + 0.165}]
+    rect metal3 [expr {$j3 - 0.19}] [expr {$y_dnd - 0.165}] [expr {[sx $n.kn 0] + 0.19}] [expr {$y_dnd + 0.165}]
 
     # The kick dummy's gate rises to the ibn line on metal3.
     set yk [pad_y $n.kn t]
@@ -567,7 +618,7 @@ proc leg {n x {first 0}} {
     rect metal3 [expr {$xk - 0.19}] $yk [expr {$xk + 0.19}] $yF
 
     # ngate: second inverter up to the switch on metal4
-    set xp [sx $n.q4 0]
+    set xp $j4
     stack $xp $y_ngate 2 4
     rect metal4 [expr {$xp - 0.2}] $y_ngate [expr {$xp + 0.2}] $yE
     via via3 $xp $yE
@@ -602,15 +653,15 @@ proc leg {n x {first 0}} {
 
     # wells and rails
     set left [expr {$c0 - 1.3}]
-    rect nwell $left [expr {[top $n.psrc] - 0.265}] [expr {$c5 + 1.3}] [expr {$vdd_up + 2 * [k upinv2p hy] + 0.265}]
-    rect nwell $left [expr {$vdd_dn - 0.265}] [expr {$c4 + 1.2}] [expr {$vdd_dn + 2 * [k dninv2p hy] + 0.265}]
+    rect nwell $left [expr {[top $n.psrc] - 0.265}] [expr {$c5 + [k kickp hx] + 0.3}] [expr {$vdd_up + $p_row + 0.265}]
+    rect nwell $left [expr {$vdd_dn - 0.265}] [expr {$c4 + [k dninv2p hx] + 0.3}] [expr {$vdd_dn + $dn_p_row + 0.265}]
     foreach y [list $vss_up $vdd_dn] {
         rect metal1 [expr {$x - $half_leg}] [expr {$y - 0.115}] [expr {$x + $half_leg}] [expr {$y + 0.115}]
     }
     rect metal1 [expr {$x - $half_leg}] [expr {[top $n.psrc] - 0.115}] [expr {$x + $half_leg}] [expr {$vdd_up + 0.115}]
     rect metal1 [expr {$x - $half_leg}] [expr {[bottom $n.nsrc] + 0.115}] [expr {$x + $half_leg}] [expr {$vss_dn - 0.115}]
-    pads $n.clampp $n.clampn $n.p1 $n.n1 $n.p2 $n.n2 $n.p3 $n.n3 $n.p4 $n.n4
-    pads $n.cnn $n.cnp $n.m1 $n.q1 $n.m2 $n.q2 $n.m3 $n.q3 $n.m4 $n.q4
+    pads $n.clampp $n.clampn $n.p1 $n.p2
+    pads $n.cnn $n.cnp $n.m1 $n.m2 $n.m3 $n.q3 $n.m4
 }
 
 # BIAS DIODES
@@ -773,7 +824,7 @@ if {$cell eq "pump"} {
         rect metal3 -$half_diode [expr {$y - 0.165}] $half_diode [expr {$y + 0.165}]
     }
     rect metal3 -$half_diode -0.3 $half_diode 0.3
-    rect nwell [expr {$x1 - 14.3}] [expr {$top_a - 0.265}] [expr {$x4 + 7.7}] [expr {$vdd_up + 2 * [k upinv2p hy] + 0.265}]
+    rect nwell [expr {$x1 - 14.3}] [expr {$top_a - 0.265}] [expr {$x4 + 7.7}] [expr {$vdd_up + $p_row + 0.265}]
 
     # diode column rails on metal4
     stack $x_vss $vss_up 1 4
@@ -797,7 +848,7 @@ if {$cell eq "pump"} {
         put c.${id}n $nkind $x [expr {$vss_up - [k $nkind hy]}]
         comb c.${id}p tb b
         comb c.${id}n bt t
-        column_join c.${id}p c.${id}n [sx c.${id}p 0]
+        column_join c.${id}p c.${id}n
         pads c.${id}p c.${id}n
     }
     set x_finel [gate_column c.finep c.finen $y_finel 3]
@@ -850,14 +901,28 @@ if {$cell eq "pump"} {
         }
         return [list $t $trunk]
     }
+    # up and dnb run straight across the legs, fed at the middle. An H tree
+    # would add 30 um of wire, and the skew between legs on this line is
+    # under 1 ps.
+    proc feed {part y} {
+        lassign $::legs x1 x2 x3 x4
+        lassign [dict get $::leg(1) $part] xp
+        set t [expr {$xp - $x1}]
+        line [expr {$x1 + $t - 0.2}] [expr {$x4 + $t + 0.2}] $y
+        foreach n {1 2 3 4} {
+            lassign [dict get $::leg($n) $part] x yp
+            riser $x $yp $y
+        }
+        return [list $t $y]
+    }
     set base [expr {$vss_up + 1.2}]
-    set up_source [htree up up [expr {$base + 7.6}] [expr {$base + 8.4}]]
+    set up_source [feed up [expr {$base + 8.4}]]
     lassign [htree clampn clampn_up [expr {$base + 2.0}] [expr {$base + 2.8}]] x y
     riser $x $y_clampn $y
     lassign [htree clampp clampp_up [expr {$base + 4.8}] [expr {$base + 5.6}]] x y
     riser $x $y_clampp $y
     set base [expr {$vdd_dn - 1.2}]
-    set dnb_source [htree dnb dnb [expr {$base - 8.8}] [expr {$base - 9.6}]]
+    set dnb_source [feed dnb [expr {$base - 9.6}]]
     lassign [htree clampn clampn_dn [expr {$base - 3.0}] [expr {$base - 3.8}]] x y
     riser $x_clampn $y_clampn $y_feed_clampn
     line [expr {$x - 0.2}] [expr {$x_clampn + 0.2}] $y_feed_clampn
