@@ -314,19 +314,22 @@ fet upinv1p pfet_01v8 3 0.15 4 viagb 100
 fet upinv2p pfet_01v8 3 0.15 4 viagb 100
 fet kickp pfet_01v8 4.585 0.5 2 viagb 100
 fet clamppfet pfet_01v8_lvt 2 0.35 1 viagb 100
-fet nandn nfet_01v8 1.5 0.15 2 viagt 100
+fet nandn nfet_01v8 2 0.15 2 viagt 100
 fet upinv1n nfet_01v8 1.5 0.15 3 viagt 100
 fet upinv2n nfet_01v8 1.5 0.15 4 viagt 100
 fet clampnfet nfet_01v8_lvt 1 0.15 1 viagt 100
 
 # down drive, N on the upper rail and P on the lower one
-# The NOR's P devices and the last P stage are folded as well.
+# The NOR's P devices and the inverters are folded as well. The NOR's rail
+# side device is the wide one, because its gate is static. The down block
+# has its own columns to make room for it.
 fet norn nfet_01v8 1.3 0.15 1 viagt 100
-fet dninv1n nfet_01v8 1.75 0.15 1 viagt 100
+fet dninv1n nfet_01v8 1.5 0.15 3 viagt 100
 fet dninv2n nfet_01v8 2.75 0.15 1 viagt 100
 fet kickn nfet_01v8 5 1 1 viagt 100
 fet norp pfet_01v8 2.25 0.15 3 viagb 100
-fet dninv1p pfet_01v8 3.2 0.15 1 viagb 100
+fet norpe pfet_01v8 3 0.15 6 viagb 100
+fet dninv1p pfet_01v8 2.4 0.15 2 viagb 100
 fet dninv2p pfet_01v8 2.5 0.15 4 viagb 100
 
 # ROWS
@@ -353,7 +356,7 @@ foreach part {clamppfet nandp upinv1p upinv2p kickp} { set p_row [expr {max($p_r
 set vss_dn [expr {$yF - [k nsrc hy] - 1.0}]
 set vdd_dn [expr {$vss_dn - 12.58}]
 set dn_p_row 0
-foreach part {clamppfet norp dninv1p dninv2p} { set dn_p_row [expr {max($dn_p_row, 2 * [k $part hy])}] }
+foreach part {clamppfet norp norpe dninv1p dninv2p} { set dn_p_row [expr {max($dn_p_row, 2 * [k $part hy])}] }
 
 # heights of the nets that cross the driver columns
 # Up block levels sit between the P bars (5 um) and the N bars (10.6 um).
@@ -551,10 +554,13 @@ proc leg {n x {first 0}} {
     lassign [d $n.clampp t] l r i o2
     rect metal2 [expr {$xm - 0.13}] $o [expr {$xm + 0.13}] $i
     # DOWN DRIVE
+    set c1 [expr {$x - 9.2}]
+    set c2 [expr {$x - 4.9}]
+    set c3 [expr {$x - 0.9}]
     foreach {id kind column} {cnn clampnfet 0 m1 norn 1 m2 norn 2 m3 dninv1n 3 m4 dninv2n 4 kn kickn 5} {
         put $n.$id $kind [set c$column] [expr {$vss_dn - [k $kind hy]}]
     }
-    foreach {id kind column} {cnp clamppfet 0 q1 norp 1 q2 norp 2 q3 dninv1p 3 q4 dninv2p 4} {
+    foreach {id kind column} {cnp clamppfet 0 q1 norp 1 q2 norpe 2 q3 dninv1p 3 q4 dninv2p 4} {
         put $n.$id $kind [set c$column] [expr {$vdd_dn + [k $kind hy]}]
     }
     comb $n.cnn bt
@@ -562,9 +568,9 @@ proc leg {n x {first 0}} {
     comb $n.m1 bt t
     comb $n.q1 [alternate 3 t b]
     comb $n.m2 bt t
-    comb $n.q2 [alternate 3 t b] b
-    comb $n.m3 bt t
-    comb $n.q3 tb b
+    comb $n.q2 [alternate 6 t b] b
+    comb $n.m3 [alternate 3 b t] t
+    comb $n.q3 [alternate 2 t b] b
     comb $n.m4 bt t
     comb $n.q4 [alternate 4 t b] b
     comb $n.kn bb
@@ -661,7 +667,7 @@ proc leg {n x {first 0}} {
     rect metal1 [expr {$x - $half_leg}] [expr {[top $n.psrc] - 0.115}] [expr {$x + $half_leg}] [expr {$vdd_up + 0.115}]
     rect metal1 [expr {$x - $half_leg}] [expr {[bottom $n.nsrc] + 0.115}] [expr {$x + $half_leg}] [expr {$vss_dn - 0.115}]
     pads $n.clampp $n.clampn $n.p1 $n.p2
-    pads $n.cnn $n.cnp $n.m1 $n.m2 $n.m3 $n.q3 $n.m4
+    pads $n.cnn $n.cnp $n.m1 $n.m2 $n.m4
 }
 
 # BIAS DIODES
@@ -871,18 +877,19 @@ if {$cell eq "pump"} {
 
     # LINES ABOVE AND BELOW
     # H trees from a source at the middle of each trunk give every leg the
-    # same length of up, dnb, clampp and clampn. vref and the range lines are
-    # static and run straight. Lines of different nets are 2 um apart, and up
-    # and dnb run outermost, because their load is the pfd's.
+    # same length of clampp and clampn. vref and the range lines are static
+    # and run straight. up and dnb run innermost, next to their driver
+    # blocks, because their load is the pfd's and their risers are shortest
+    # there. Lines of different nets are 2 um apart.
     set base [expr {$vss_up + 1.2}]
-    set y_vref_top $base
-    set y_finel_top [expr {$base + 1.0}]
+    set y_vref_top [expr {$base + 2.0}]
+    set y_finel_top [expr {$base + 3.0}]
     set y_pin_top [expr {$base + 9.4}]
     set base [expr {$vdd_dn - 1.2}]
-    set y_vref_low $base
-    set y_finelb_low [expr {$base - 1.0}]
-    set y_feed_clampn [expr {$base - 2.0}]
-    set y_feed_clampp [expr {$base - 5.0}]
+    set y_vref_low [expr {$base - 2.0}]
+    set y_finelb_low [expr {$base - 3.0}]
+    set y_feed_clampn [expr {$base - 4.0}]
+    set y_feed_clampp [expr {$base - 7.0}]
 
     proc htree {name part branch trunk} {
         lassign $::legs x1 x2 x3 x4
@@ -916,29 +923,29 @@ if {$cell eq "pump"} {
         return [list $t $y]
     }
     set base [expr {$vss_up + 1.2}]
-    set up_source [feed up [expr {$base + 8.4}]]
-    lassign [htree clampn clampn_up [expr {$base + 2.0}] [expr {$base + 2.8}]] x y
+    set up_source [feed up $base]
+    lassign [htree clampn clampn_up [expr {$base + 4.0}] [expr {$base + 4.8}]] x y
     riser $x $y_clampn $y
-    lassign [htree clampp clampp_up [expr {$base + 4.8}] [expr {$base + 5.6}]] x y
+    lassign [htree clampp clampp_up [expr {$base + 6.8}] [expr {$base + 7.6}]] x y
     riser $x $y_clampp $y
     set base [expr {$vdd_dn - 1.2}]
-    set dnb_source [feed dnb [expr {$base - 9.6}]]
-    lassign [htree clampn clampn_dn [expr {$base - 3.0}] [expr {$base - 3.8}]] x y
+    set dnb_source [feed dnb $base]
+    lassign [htree clampn clampn_dn [expr {$base - 5.0}] [expr {$base - 5.8}]] x y
     riser $x_clampn $y_clampn $y_feed_clampn
     line [expr {$x - 0.2}] [expr {$x_clampn + 0.2}] $y_feed_clampn
     riser $x $y_feed_clampn $y
-    lassign [htree clampp clampp_dn [expr {$base - 6.0}] [expr {$base - 6.8}]] x y
+    lassign [htree clampp clampp_dn [expr {$base - 8.0}] [expr {$base - 8.8}]] x y
     riser $x_clampp $y_clampp $y_feed_clampp
     line [expr {$x - 0.2}] [expr {$x_clampp + 0.2}] $y_feed_clampp
     riser $x $y_feed_clampp $y
 
-    # vref climbs from each clamp pair on metal3 to its line
+    # vref climbs from each clamp pair on metal4, over the up and dnb lines
     set xs {}
     foreach n {1 2 3 4} {
         lassign [dict get $::leg($n) vref_up] x y
-        rect metal3 [expr {$x - 0.19}] $y [expr {$x + 0.19}] $y_vref_top
+        riser $x $y $y_vref_top
         lassign [dict get $::leg($n) vref_dn] x y
-        rect metal3 [expr {$x - 0.19}] $y_vref_low [expr {$x + 0.19}] $y
+        riser $x $y_vref_low $y
         lappend xs $x
     }
     line [expr {[lindex $xs 0] - 0.19}] [expr {[lindex $xs end] + 0.19}] $y_vref_top
