@@ -314,22 +314,19 @@ fet upinv1p pfet_01v8 3 0.15 4 viagb 100
 fet upinv2p pfet_01v8 3 0.15 4 viagb 100
 fet kickp pfet_01v8 4.585 0.5 2 viagb 100
 fet clamppfet pfet_01v8_lvt 2 0.35 1 viagb 100
-fet nandn nfet_01v8 2 0.15 2 viagt 100
+fet nandn nfet_01v8 1.5 0.15 2 viagt 100
 fet upinv1n nfet_01v8 1.5 0.15 3 viagt 100
 fet upinv2n nfet_01v8 1.5 0.15 4 viagt 100
 fet clampnfet nfet_01v8_lvt 1 0.15 1 viagt 100
 
 # down drive, N on the upper rail and P on the lower one
-# The NOR's P devices and the inverters are folded as well. The NOR's rail
-# side device is the wide one, because its gate is static. The down block
-# has its own columns to make room for it.
+# The NOR's P devices and the last P stage are folded as well.
 fet norn nfet_01v8 1.3 0.15 1 viagt 100
-fet dninv1n nfet_01v8 1.5 0.15 3 viagt 100
+fet dninv1n nfet_01v8 1.75 0.15 1 viagt 100
 fet dninv2n nfet_01v8 2.75 0.15 1 viagt 100
 fet kickn nfet_01v8 5 1 1 viagt 100
 fet norp pfet_01v8 2.25 0.15 3 viagb 100
-fet norpe pfet_01v8 3 0.15 6 viagb 100
-fet dninv1p pfet_01v8 2.4 0.15 2 viagb 100
+fet dninv1p pfet_01v8 3.2 0.15 1 viagb 100
 fet dninv2p pfet_01v8 2.5 0.15 4 viagb 100
 
 # ROWS
@@ -356,7 +353,7 @@ foreach part {clamppfet nandp upinv1p upinv2p kickp} { set p_row [expr {max($p_r
 set vss_dn [expr {$yF - [k nsrc hy] - 1.0}]
 set vdd_dn [expr {$vss_dn - 12.58}]
 set dn_p_row 0
-foreach part {clamppfet norp norpe dninv1p dninv2p} { set dn_p_row [expr {max($dn_p_row, 2 * [k $part hy])}] }
+foreach part {clamppfet norp dninv1p dninv2p} { set dn_p_row [expr {max($dn_p_row, 2 * [k $part hy])}] }
 
 # heights of the nets that cross the driver columns
 # Up block levels sit between the P bars (5 um) and the N bars (10.6 um).
@@ -554,13 +551,14 @@ proc leg {n x {first 0}} {
     lassign [d $n.clampp t] l r i o2
     rect metal2 [expr {$xm - 0.13}] $o [expr {$xm + 0.13}] $i
     # DOWN DRIVE
+    # The folded NOR is wider than the NAND, so this block has its own columns.
     set c1 [expr {$x - 9.2}]
     set c2 [expr {$x - 4.9}]
     set c3 [expr {$x - 0.9}]
     foreach {id kind column} {cnn clampnfet 0 m1 norn 1 m2 norn 2 m3 dninv1n 3 m4 dninv2n 4 kn kickn 5} {
         put $n.$id $kind [set c$column] [expr {$vss_dn - [k $kind hy]}]
     }
-    foreach {id kind column} {cnp clamppfet 0 q1 norp 1 q2 norpe 2 q3 dninv1p 3 q4 dninv2p 4} {
+    foreach {id kind column} {cnp clamppfet 0 q1 norp 1 q2 norp 2 q3 dninv1p 3 q4 dninv2p 4} {
         put $n.$id $kind [set c$column] [expr {$vdd_dn + [k $kind hy]}]
     }
     comb $n.cnn bt
@@ -569,8 +567,8 @@ proc leg {n x {first 0}} {
     comb $n.q1 [alternate 3 t b]
     comb $n.m2 bt t
     comb $n.q2 [alternate 6 t b] b
-    comb $n.m3 [alternate 3 b t] t
-    comb $n.q3 [alternate 2 t b] b
+    comb $n.m3 bt t
+    comb $n.q3 tb b
     comb $n.m4 bt t
     comb $n.q4 [alternate 4 t b] b
     comb $n.kn bb
@@ -667,7 +665,7 @@ proc leg {n x {first 0}} {
     rect metal1 [expr {$x - $half_leg}] [expr {[top $n.psrc] - 0.115}] [expr {$x + $half_leg}] [expr {$vdd_up + 0.115}]
     rect metal1 [expr {$x - $half_leg}] [expr {[bottom $n.nsrc] + 0.115}] [expr {$x + $half_leg}] [expr {$vss_dn - 0.115}]
     pads $n.clampp $n.clampn $n.p1 $n.p2
-    pads $n.cnn $n.cnp $n.m1 $n.m2 $n.m4
+    pads $n.cnn $n.cnp $n.m1 $n.m2 $n.m3 $n.q3 $n.m4
 }
 
 # BIAS DIODES

@@ -3,10 +3,9 @@
 .param wkickp = {5.5*ratio/21.6}
 .param wkickn = {3*ratio/21.6}
 .param norp = 6.75
-.param norpe = 18
 .param norn = 1.3
-.param dn1p = 4.8
-.param dn1n = 4.5
+.param dn1p = 3.2
+.param dn1n = 1.75
 .param dn2p = 10
 .param dn2n = 2.75
 
@@ -22,8 +21,8 @@ XNSRC nbot ibn vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.18125 as=0.1812
 * Up and down take the same number of full-swing stages, each sized for its own load.
 XUNANDP1 upn up vddd vddd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ four legs load up, so the NAND stays small
 XUNANDP2 upn en vddd vddd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
-XUNANDN1 upn up ups vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair pulls upn down through 11 fF of drawn wiring
-XUNANDN2 ups en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XUNANDN1 upn up ups vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pair pulls upn down through 11 fF of drawn wiring
+XUNANDN2 ups en vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XUINV1P upd upn vddd vddd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ rising upd turns the switch on, and carries the dummy and 15 fF of drawn wiring
 XUINV1N upd upn vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 XUINV2P pgate upd vddd vddd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ drives the 44 um switch gate
@@ -31,12 +30,12 @@ XUINV2N pgate upd vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=
 
 * DOWN DRIVE
 * enb sits at the rail side of the PMOS stack, so dnb switches the device next to the output.
-XDNORP1 dtop enb vddd vddd sky130_fd_pr__pfet_01v8 w={norpe} l=0.15 ad={0.29*norpe} as={0.29*norpe} pd={2*norpe+0.58} ps={2*norpe+0.58} $ static gate, so its width costs dnb nothing
-XDNORP2 dnor dnb dtop vddd sky130_fd_pr__pfet_01v8 w={norp} l=0.15 ad={0.29*norp} as={0.29*norp} pd={2*norp+0.58} ps={2*norp+0.58} $ the pfd's weak falling dnb sets its width
+XDNORP1 dtop enb vddd vddd sky130_fd_pr__pfet_01v8 w={norp} l=0.15 ad={0.29*norp} as={0.29*norp} pd={2*norp+0.58} ps={2*norp+0.58} $ stack of two, sized with the NAND's N pair for the drawn wiring
+XDNORP2 dnor dnb dtop vddd sky130_fd_pr__pfet_01v8 w={norp} l=0.15 ad={0.29*norp} as={0.29*norp} pd={2*norp+0.58} ps={2*norp+0.58} $ stack of two
 XDNORN1 dnor dnb vss vss sky130_fd_pr__nfet_01v8 w={norn} l=0.15 ad={0.29*norn} as={0.29*norn} pd={2*norn+0.58} ps={2*norn+0.58} $ sets the turn-off edge, tuned for equal on-times
 XDNORN2 dnor enb vss vss sky130_fd_pr__nfet_01v8 w={norn} l=0.15 ad={0.29*norn} as={0.29*norn} pd={2*norn+0.58} ps={2*norn+0.58}
-XDINV1P dnd dnor vddd vddd sky130_fd_pr__pfet_01v8 w={dn1p} l=0.15 ad={0.29*dn1p} as={0.29*dn1p} pd={2*dn1p+0.58} ps={2*dn1p+0.58} $ turn-off edge, tuned on the drawn pump for equal long on-times
-XDINV1N dnd dnor vss vss sky130_fd_pr__nfet_01v8 w={dn1n} l=0.15 ad={0.29*dn1n} as={0.29*dn1n} pd={2*dn1n+0.58} ps={2*dn1n+0.58} $ turn-on edge, keeps 150 ps pulses at 1.7 V on the drawn pump
+XDINV1P dnd dnor vddd vddd sky130_fd_pr__pfet_01v8 w={dn1p} l=0.15 ad={0.29*dn1p} as={0.29*dn1p} pd={2*dn1p+0.58} ps={2*dn1p+0.58} $ turn-off edge, tuned for equal on-times
+XDINV1N dnd dnor vss vss sky130_fd_pr__nfet_01v8 w={dn1n} l=0.15 ad={0.29*dn1n} as={0.29*dn1n} pd={2*dn1n+0.58} ps={2*dn1n+0.58} $ turn-on edge; wider moves the drawn pump's zero-skew charge toward dn
 XDINV2P ngate dnd vddd vddd sky130_fd_pr__pfet_01v8 w={dn2p} l=0.15 ad={0.29*dn2p} as={0.29*dn2p} pd={2*dn2p+0.58} ps={2*dn2p+0.58} $ drives the 11 um switch gate and 13 fF of drawn wiring
 XDINV2N ngate dnd vss vss sky130_fd_pr__nfet_01v8 w={dn2n} l=0.15 ad={0.29*dn2n} as={0.29*dn2n} pd={2*dn2n+0.58} ps={2*dn2n+0.58} $ turn-off edge, tuned for equal on-times
 
