@@ -25,11 +25,15 @@ def device_line(name, drain, gate, source, bulk, model, fingers):
     params = dict(fingers[0][3])
     count = len(fingers)
 
-    # Junctions take the mean, so m restores each finger's own total.
+    # Junctions take the mean, so m restores each net's own total. A finger
+    # drawn the other way round gives its drain junction to our source.
+    swap = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
     for key in JUNCTION:
         if key in params:
-            mean = sum(float(finger[3][key]) for finger in fingers) / count
-            params[key] = f"{mean:.6g}"
+            total = 0.0
+            for _, finger_drain, _, finger_params in fingers:
+                total += float(finger_params[key if finger_drain == drain else swap[key]])
+            params[key] = f"{total / count:.6g}"
     text = " ".join(f"{key}={value}" for key, value in params.items())
     if count > 1:
         text += f" m={count} mult={count}"
