@@ -363,8 +363,8 @@ Floorplan changes
   the diode column set those 14 um. The down block keeps its 12.6 um, and
   its NOR and last P stage are folded.
 - up and dnb run on one straight line each instead of an H tree, which
-  saves about 30 um of each. The legs' skew on a 110 um metal3 line is well
-  under 1 ps.
+  saves about 30 um of each. The legs' skew on a 110 um metal3 line, about
+  17 ohm into 30 fF, is well under 1 ps.
 - Both lines then moved next to their driver blocks, so each leg's riser is
   6.6 um long instead of 15 um, and vref climbs across them on metal4.
 
@@ -482,6 +482,9 @@ from the first merge, before b832b3f, whose misplaced junctions moved the
 span error of 8ac6567 by 0.56 points (see "Merged extraction and run
 time").
 
+- The folded floorplan with the second cut's sizes (not committed) gave
+  0.02 ps for the 150 ps up pulse and 67 ps for the down pulse in the pump
+  bench at tt (1.8 V, wide block).
 - 709497c: the NAND at 2.25 um P and 3 um N, the first up inverter at
   12/4.5 um, the NOR's P pair at 6.75 um and the last down P device at
   10 um. The pump bench at tt passed at 1.8 and 1.9 V. At 1.7 V the wide
