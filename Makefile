@@ -10,7 +10,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 .PHONY: all decks decks-check test check signoff layout pump-merged layout-plot pfd-plot corners stretch capture crossings clean
 
 # Whole circuit at the typical corner: held outputs and span error
-all: layout
+all: pump-merged
 	$(SIGNOFF) sim signoff/ankjit.toml top --corner tt
 	@grep -h '^sample' build/signoff/ankjit.sim.top/spec/top/tt/run.log
 
@@ -55,19 +55,19 @@ layout-plot: layout
 pfd-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py pfd
 
-signoff: layout
+signoff: pump-merged
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do echo "== $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 check: decks-check test signoff
 
 # Every bench at the three corners, one at a time, while designing
-corners: layout
+corners: pump-merged
 	@for bench in top transfer offset ripple hold droop power stability sampler pump pfd; do \
 	  for corner in tt slow fast; do $(SIGNOFF) sim signoff/ankjit.toml $$bench --corner $$corner; done; done
 
 # Stretch rows (500 MHz clocks) at the slow and fast corners; CI prints them at tt only
-stretch: layout
+stretch: pump-merged
 	@for corner in slow fast; do for fine in 0 1; do \
 	  $(SIGNOFF) sim signoff/ankjit.toml transfer --corner $$corner --at fine=$$fine --at tclk=2e-9; done; \
 	  for bench in offset power; do $(SIGNOFF) sim signoff/ankjit.toml $$bench --corner $$corner --at tclk=2e-9; done; done
@@ -75,12 +75,12 @@ stretch: layout
 # Each block's shortest bench at the crossings of the specification's ranges,
 # outside CI; doc/crossings.rst records the results
 CROSSINGS := slow,fast_low,slow_rc_low,fast_rc_high
-crossings: layout
+crossings: pump-merged
 	@status=0; for bench in pfd pump sampler stability; do \
 	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) || status=1; done; exit $$status
 
 # Skews beyond the range at every corner, for the datasheet's capture range
-capture: layout
+capture: pump-merged
 	@for corner in tt slow fast; do $(SIGNOFF) sim signoff/ankjit.toml capture --corner $$corner || exit 1; \
 	  grep -h '^sample' build/signoff/ankjit.sim.capture/spec/capture/$$corner/run.log; done
 

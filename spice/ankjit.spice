@@ -7,12 +7,12 @@ XBIAS iref ibp ibpc ibn ibnc ibuf vdda vss bias
 XBUFFER vh vout vout ibuf vdda vss buffer
 
 * ESTIMATED WIRE LOADS
-* These leave once the pfd, pump and sampler are drawn and extracted. vx and
-* vh have none: the extracted sampler carries more wiring on them than these
-* estimates gave the whole nets. up and dn have none for the same reason
-* with the extracted pfd. dnb has none either, although the second-cut pfd
-* carries only 2.4 fF of its former 6 fF estimate. rst, trk and finel keep
-* theirs for the route to the sampler and the pump.
+* Only the routes between blocks are left here: the extracted pfd, pump and
+* sampler carry their own wiring. vx, vh, up, dn and dnb have none, because
+* the extracted blocks carry more on them than these estimates gave the whole
+* nets. rst, trk and finel keep theirs for the route to the sampler and the
+* pump, and the bias lines and ibuf for the route from the bias block, which
+* is not drawn.
 CWRST rst vss 8f
 CWTRK trk vss 8f
 CWFINE finel vss 6f
