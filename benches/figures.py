@@ -328,6 +328,12 @@ def pump(samples, readings):
             for width in (150, 350):
                 on_up = read(f"q_up{width}_{name}_{inst}") / up[inst]
                 on_down = -read(f"q_dn{width}_{name}_{inst}") / down[inst]
+                # A pulse that the drive chain swallows leaves the zero-skew, memory and kick
+                # cases with nothing to measure, so they would read as met.
+                for side, on in (("up", on_up), ("down", on_down)):
+                    if on < width * 1e-12 / 2:
+                        raise FigureError(f"{name} range, pump {inst}: the {width} ps {side} pulse "
+                                          f"was on for {on * 1e12:.3g} ps, under half its width")
                 figures[f"ontime_up{width}_{name}_{inst}_ps"] = on_up * 1e12
                 figures[f"ontime_dn{width}_{name}_{inst}_ps"] = on_down * 1e12
                 if inst != "n":

@@ -500,6 +500,20 @@ def test_pump_refuses_bad_logs():
         figures.figures_for("pump", log_of([], readings) + "\nreading kick")
 
 
+def test_pump_refuses_a_lost_pulse():
+    readings = dict(pump_readings())
+    readings["q_up150_fine_l"] = 0.4 * readings["q_up150_fine_l"]
+    with pytest.raises(figures.FigureError, match="150 ps up pulse"):
+        figures.figures_for("pump", log_of([], readings.items()))
+    readings = dict(pump_readings())
+    readings["q_dn150_wide_n"] = 1e-17
+    with pytest.raises(figures.FigureError, match="150 ps down pulse"):
+        figures.figures_for("pump", log_of([], readings.items()))
+    readings = dict(pump_readings())
+    readings["q_dn350_wide_h"] = 0.6 * readings["q_dn350_wide_h"]
+    assert figures.figures_for("pump", log_of([], readings.items()))["ontime_diff_ps"] == pytest.approx(140.0)
+
+
 def test_pfd_match_zero_width_signed():
     for up, down, expected in ((150.7e-12, 150.0e-12, 0.7), (150.0e-12, 151.4e-12, -1.4)):
         text = log_of([("up", 0.0, up), ("dn", 0.0, down)])
