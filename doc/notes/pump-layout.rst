@@ -688,3 +688,12 @@ What remains
 - The pump rows of the bench (zero charge 26.9 ps, on-time difference
   36.7 ps, kick 44.0 mV at tt, extracted) stay far from their limits, as
   on the schematic.
+
+With the merged extraction in the whole circuit (``signoff sim
+signoff/ankjit.toml pump --corner slow`` at c9de0e6, the merge of
+this layout with the fourth attempt's diodes), the pump bench at the slow
+corner lost the 150 ps up pulse of the wide range as well (0.12 ps of
+on-time), and its zero-charge, memory, kick and up-down rows then read as
+met (0.09 ps, 0.16%, 0.24 mV, 0.12%) because the cases they measure
+carried no pulse. The bench's figure script now refuses any pulse that was
+on for under half its width, so those runs fail instead.
