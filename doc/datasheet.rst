@@ -155,10 +155,9 @@ buffer are not drawn yet.
      - 2605
      - extracted
    * - pump
-     - 16354
-     - schematic, because its extraction has a device for every finger and
-       runs four to eleven times slower; the drawn pump also loses 150 ps
-       pulses in its leg drivers (design note "Pump layout")
+     - 14937
+     - extracted, with each device's parallel fingers merged into one
+       multiplied instance (``make pump-merged``)
    * - sampler
      - 3129
      - extracted
