@@ -95,17 +95,17 @@ Start-up
 --------
 
 The pump's bias lines carry several picofarads of bypass fed by 20 to 80 uA,
-so they need about 0.4 us after the rails come up. Until then the held output
-is not valid. In the power-up run (``powerup`` bench in the CI run of
-4a65dc0, clocks running from the middle of the supply ramp at +100 ps, one
-sample kept every 13 cycles for 220 cycles, pfd and sampler extracted) the
-held output stayed within 0.5 mV of its final value from cycle 119 at the slow
-corner and from cycle 93 at the fast one. At tt the last samples still stepped
-by 0.7 mV, about the numerical accuracy of that deck, so the run gave no count
-there. At the end of the ramp the hold and range latches read clear at every
-corner. An earlier run's jump of 3 to 4 mV in one sample came
-from ngspice's default truncation tolerance, not from the circuit (design note
-"Pump charge wrong by up to 20 mV at ngspice's default tolerance").
+so they need 348 to 473 ns after the rails come up (387 ns at tt, scratch
+runs with the clocks stopped, design note "Bias start-up"). Until then the
+held output is not valid. In the power-up run (``powerup`` bench in the CI
+run of f3bceaf, clocks running from the middle of the supply ramp at
++100 ps, one sample kept every 13 cycles for 220 cycles, pfd, pump and
+sampler extracted, truncation tolerance 1) the held output stayed within
+0.5 mV of its final value from cycle 158 at tt, 145 at the slow corner and
+106 at the fast one. The tt count carries about 0.6 mV of numerical wander
+in the last samples; a copy of the deck with a hundredfold tighter charge
+tolerance read 106 cycles there on the pump schematic. At the end of the
+ramp the hold and range latches read clear at every corner.
 Firmware must discard the samples of the first microsecond after power-up and release
 hold once before the first sample it keeps.
 

@@ -252,3 +252,48 @@ configurations.
    * - DR-14
      - Open. The on-times differ by 14 to 26 ps against 2 ps with the pfd's
        stronger drivers.
+
+Status after the fourth attempt and the drawn pump
+--------------------------------------------------
+
+From ``.ci/run`` on a clean clone of f3bceaf. The pfd, the pump and the
+sampler are now all extracted in the whole circuit, the pump through a
+netlist with each device's parallel fingers merged (``make pump-merged``).
+The drawn pump shortens or loses 150 ps pulses at 1.7 V in its leg drive
+chain, so the pump bench gives no figure at tt and slow, and both gains fall
+at slow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Id
+     - Status
+   * - DR-1
+     - Open. Ripple row 2.99 to 27.2 ps against 5 ps (4 of 18 cases met),
+       up-current ripple 2.32% at fast.
+   * - DR-2, DR-11
+     - Open at slow: wide gain 0.976, 0.847 and 1.004 mV/ps, fine gain
+       3.86, 2.87 and 4.14 mV/ps (tt, slow, fast).
+   * - DR-3
+     - Open. Offset -28.1 to +23.4 ps (mean -2.33, sigma 8.59) against 15 ps. The DC match of up and down is met on the
+       drawn pump (signoff/pump.toml: 0.44, 0.37 and 0.51% at tt, slow and fast).
+   * - DR-4
+     - Open at slow (sampler configuration, reset switch over the full
+       swing).
+   * - DR-6
+     - Met: droop 0.10 to 0.23 mV at 100 C.
+   * - DR-10
+     - Open. Memory 0.178% at fast, zero-skew charge per volt of vddd
+       54.0 ps/V at fast; no figure at tt and slow, where a pulse is lost.
+   * - DR-12
+     - Met: buffer offset sigma 3.24 mV over 60 samples, stability
+       67.8 deg or more.
+   * - DR-13
+     - Open. The whole CI run took 549.0 CPU-minutes and 90.3 minutes on eight cores (README). The bias lines need 348 to 473 ns, and fourteen
+       start-up aids did not bring them within 1 mV by 100 ns (design note
+       "Bias start-up"), so the decks still start their clocks at 400 ns.
+       The transfer, offset and ripple decks hold shorter windows now
+       (design note "Hold windows of the sampled decks").
+   * - DR-14
+     - Open. The on-times differ by 22.4 ps at fast against 2 ps.
