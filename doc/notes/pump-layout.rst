@@ -702,6 +702,7 @@ The whole circuit now simulates this layout through the merged extraction
 (c9de0e6). In ``.ci/run`` on a clean clone of f3bceaf the function row read
 11.7% at tt, 37.1% at slow and 8.65% at fast, against 11.2%, 26.2% and
 12.0% with the pump schematic in the run of 4a65dc0, and power rose from
-2.767 to 3.456 mW with the larger leg drivers. The extracted pump's own DC
+2.767 to 3.456 mW with the drawn pump's wiring and its larger leg drivers,
+which were not split further. The extracted pump's own DC
 match (``signoff run signoff/pump.toml`` in the same CI run) was 0.44, 0.37
 and 0.51% at tt, slow and fast.
