@@ -7,16 +7,18 @@ EDGE = 50e-12           # 0-100% edge of every bench logic source
 RAMP = 5e-9             # supply ramp from zero
 START = 400e-9          # first ref edge; the pump bias lines settle in about 0.4 us
 HOLD_CYCLES = 12        # one held sample covers 12 cycles (47 ns at 250 MHz)
-# A full-scale step on the held output settles within 0.03 mV in 9 cycles at
-# every corner, and a step of a few mV within 7 (design note "Hold windows of
-# the sampled decks"), so transfer, offset and ripple keep shorter windows.
+# A full-scale step on the held output settles within about 0.05 mV in 9
+# cycles at the slow corner, and a step of a few tens of mV within about
+# 0.1 mV in 7 (design note "Hold windows of the sampled decks"), so transfer,
+# offset and ripple keep shorter windows.
 WINDOW = 9
 SHORT_WINDOW = 7
 READ_EARLY = 0.2e-9     # read vout this long before the release edge
 MAX_STEP = 100e-12      # largest time step; the 10 ps print step would otherwise cap it
 # The droop deck reads a difference of two held values, which a 500 ps cap
-# leaves within 0.01 mV at half the run time (design note "Whole-circuit runs
-# capped at a 10 ps step", section "Droop deck at a 500 ps step cap").
+# leaves within 0.01 mV with 11 to 13% fewer time points (design note
+# "Whole-circuit runs capped at a 10 ps step", section "Droop deck at a 500 ps
+# step cap").
 DROOP_STEP = 500e-12
 # With ngspice's default truncation tolerance (trtol 7) a pump pulse's charge
 # came out up to 20 mV wrong. Decks that read the pump's charge use 2, within
