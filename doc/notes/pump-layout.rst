@@ -706,3 +706,42 @@ The whole circuit now simulates this layout through the merged extraction
 which were not split further. The extracted pump's own DC
 match (``signoff run signoff/pump.toml`` in the same CI run) was 0.44, 0.37
 and 0.51% at tt, slow and fast.
+
+Where the 150 ps pulse is lost at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A scratch copy of the pump bench's deck from the CI run of f3bceaf, at the
+slow corner, stopped after the first 150 ps up pulse of the wide range
+(pump n, 1.7 V) and read leg 1's drive chain (``ngspice -b`` with signoff's
+``.spiceinit``). The same deck ran once on the merged extraction and once
+with spice/pump.spice in its place, same sizes:
+
+.. list-table:: Extremes during the 150 ps up pulse (V) and charge delivered
+   :header-rows: 1
+
+   * - Node
+     - merged extraction
+     - schematic
+   * - up, highest
+     - 1.570
+     - 1.789
+   * - upn (NAND output), lowest
+     - 0.502
+     - -0.058
+   * - upd (first inverter), highest
+     - 0.307
+     - 1.683
+   * - pgate (switch gate), lowest
+     - 1.684
+     - -0.040
+   * - charge into vx (pC)
+     - 0.0000866
+     - 0.140
+
+up itself still reaches 1.57 V of 1.7 V through its 28 fF of wire. The
+pulse is lost at the NAND: its series NMOS pair pulls upn, with 11.2 fF of
+wire and the first inverter's gates, only half way down within the pulse,
+and from there the first inverter never flips. A stronger NAND pull-down
+loads up four times over, so the next attempt should shorten that stage's
+load (its wire and the first inverter's gates) or replace the series stack
+at the chain's input, rather than size the later stages.
