@@ -740,7 +740,7 @@ with spice/pump.spice in its place, same sizes:
 
 up itself still reaches 1.57 V of 1.7 V through its 28 fF of wire. The
 pulse is lost at the NAND: its series NMOS pair pulls upn, with 11.2 fF of
-wire and the first inverter's gates, only half way down within the pulse,
+wire and the first inverter's gates, only down to 0.50 V within the pulse,
 and from there the first inverter never flips. A stronger NAND pull-down
 loads up four times over, so the next attempt should shorten that stage's
 load (its wire and the first inverter's gates) or replace the series stack
