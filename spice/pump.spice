@@ -60,10 +60,10 @@ XCNP nmid clampn vref vddd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.5
 
 .subckt pump up dnb rst finel vx vref ibp ibpc ibn ibnc vddd vss
 
-* I_u is ratio times the 20 uA of a diode finger. Change ratio alone to re-centre I_u. It sets the
-* number of source fingers in every leg, the kick dummies, and the switch and cascode fingers of the
-* diodes, which run at the current density of the legs' 22 fingers. Above 36 the NMOS diode's LVT
-* cascode finger falls under the kit's 0.42 um.
+* I_u is ratio times the 20 uA of a diode finger. It sets the number of source fingers in every
+* leg, the kick dummies, and the switch and cascode fingers of the diodes, which run at the current
+* density of the legs' 22 fingers. XNDSWI's length is trimmed at ratio 36 and must be trimmed again
+* if ratio changes. Above 36 the NMOS diode's LVT cascode finger falls under the kit's 0.42 um.
 .param ratio = 36
 
 * PMOS BIAS DIODES
