@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out signoff/wip_%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
-DECKS := top transfer offset ripple hold droop power powerup capture
+DECKS := top transfer offset ripple hold droop kept power powerup capture
 VENV := build/venv
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)

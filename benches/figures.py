@@ -150,6 +150,17 @@ def droop(samples, readings):
     return {"droop_mv": abs(later - start) * 1e3}
 
 
+def kept(samples, readings):
+    """Largest distance of the held output from its 40 ns value, either way."""
+    need(readings, "opened", "reading")
+    first = need(readings, "v_40ns", "reading")
+    high = need(readings, "v_held_max", "reading")
+    low = need(readings, "v_held_min", "reading")
+    if not low <= first <= high:
+        raise FigureError(f"the 40 ns value {first} lies outside the span {low} to {high}")
+    return {"shift_mv": max(high - first, first - low) * 1e3}
+
+
 def power(samples, readings):
     total = 0.0
     for rail in ("vddd", "vdda"):
@@ -402,7 +413,7 @@ def pump_dc(samples, readings):
 
 
 BENCHES = {"transfer": transfer, "top": top, "offset": offset, "ripple": ripple,
-           "hold": hold, "droop": droop, "power": power, "powerup": powerup, "sampler": sampler,
+           "hold": hold, "droop": droop, "kept": kept, "power": power, "powerup": powerup, "sampler": sampler,
            "pfd": pfd, "pfd_match": pfd_match, "pump": pump, "pump_dc": pump_dc}
 
 

@@ -27,6 +27,7 @@ DROOP_STEP = 500e-12
 # runs, where the pfd's reset leaves no room for a pulse.
 TRTOL = 2
 POWERUP_START = 2e-9    # first ref edge of the power-up run, during the supply ramp
+KEPT_CHANGE = 20        # later cycles of the kept-sample bench at the kept skew
 
 # Clock, hold and fine waveforms are PWL sources whose times are expressions
 # in tclk, so one deck serves every corner and both clock rates.
@@ -242,12 +243,14 @@ def ripple():
     return text + control(read_lines(reads))
 
 
-def kept_sample(title, length, reads, max_step=MAX_STEP):
-    """Four cycles at -skew, then the +skew sample is kept to the end while vx
-    keeps running at -skew behind the open switch. reads is [(name, delay
-    after the hold switch opens)]."""
+def kept_sample(title, length, reads, max_step=MAX_STEP, lead="-skew", change=0, spans=()):
+    """Four lead cycles, then the +skew sample is kept to the end while vx
+    keeps running behind the open switch: change more cycles at the lead's
+    skew, then -skew. reads is [(name, delay after the hold switch opens)],
+    and spans [(name, from, to)] gives the highest and lowest vout between two
+    such delays as NAME_max and NAME_min."""
     cycles = int(length / 2e-9) + 8
-    skews = ["-skew"] * 4 + ["skew"] + ["-skew"] * cycles
+    skews = [lead] * 4 + ["skew"] + [lead] * change + ["-skew"] * (cycles - change)
     changes = [(f"{seconds(START)}+4*tclk-tclk/2", 1)]
     text = header(title, "Vfine fine_src 0 0")
     text += meas_source(skews) + "\n"
@@ -260,6 +263,12 @@ def kept_sample(title, length, reads, max_step=MAX_STEP):
         lines += [f"let t = opened + {seconds(delay)}",
                   f"meas tran {name} find v(vout) at=$&t",
                   f'echo "reading {name} $&{name}"']
+    for name, begin, end in spans:
+        lines += [f"let t = opened + {seconds(begin)}",
+                  f"let t2 = opened + {seconds(end)}"]
+        for extreme in ("max", "min"):
+            lines += [f"meas tran {name}_{extreme} {extreme} v(vout) from=$&t to=$&t2",
+                      f'echo "reading {name}_{extreme} $&{name}_{extreme}"']
     return text + control(lines, tight=False)
 
 
@@ -272,6 +281,15 @@ def hold():
 def droop():
     return kept_sample("Ankjit held output droop bench", 1.1e-6,
                        [("v_start", 50e-9), ("v_1us", 1050e-9)], DROOP_STEP)
+
+
+def kept():
+    # The later cycles repeat the kept skew for 80 ns, past the 40 ns reading,
+    # and then run at the other end of the range, so what vx does behind the
+    # open switch shows at vout as a step after the first reading.
+    return kept_sample("Ankjit kept sample under moving skew bench", 1.1e-6,
+                       [("v_40ns", 40e-9)], DROOP_STEP, lead="skew", change=KEPT_CHANGE,
+                       spans=[("v_held", 40e-9, 1040e-9)])
 
 
 def power():
@@ -339,7 +357,7 @@ def powerup():
 
 
 BENCHES = {"top": top, "transfer": transfer, "offset": offset,
-           "ripple": ripple, "hold": hold, "droop": droop, "power": power, "powerup": powerup,
+           "ripple": ripple, "hold": hold, "droop": droop, "kept": kept, "power": power, "powerup": powerup,
            "capture": capture}
 
 

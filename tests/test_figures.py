@@ -188,6 +188,33 @@ def test_droop_missing_or_garbled_reading():
         figures.figures_for("droop", "reading opened 1e-7\nreading v_start 1.0\nreading v_1us 1.0x\n")
 
 
+def kept_log(first, high, low):
+    return log_of([], [("opened", 1e-7), ("v_40ns", first), ("v_held_max", high), ("v_held_min", low)])
+
+
+def test_kept_shift_either_direction():
+    for first, high, low in ((1.0600, 1.0642, 1.0590), (1.0600, 1.0610, 1.0558)):
+        result = figures.figures_for("kept", kept_log(first, high, low))
+        assert result["shift_mv"] == pytest.approx(4.2, rel=1e-6)
+
+
+def test_kept_shift_is_the_larger_side():
+    result = figures.figures_for("kept", kept_log(0.7000, 0.7010, 0.6970))
+    assert result["shift_mv"] == pytest.approx(3.0, rel=1e-6)
+    result = figures.figures_for("kept", kept_log(0.7000, 0.7030, 0.6990))
+    assert result["shift_mv"] == pytest.approx(3.0, rel=1e-6)
+
+
+def test_kept_refuses_missing_or_inconsistent_readings():
+    with pytest.raises(figures.FigureError):
+        figures.figures_for("kept", log_of([], [("opened", 1e-7), ("v_40ns", 1.0), ("v_held_max", 1.0)]))
+    with pytest.raises(figures.FigureError):
+        figures.figures_for("kept", kept_log(1.0, 0.999, 0.998))
+    with pytest.raises(figures.FigureError):
+        figures.figures_for("kept", "reading opened 1e-7\nreading v_40ns 1.0\n"
+                                    "reading v_held_max 1.0o\nreading v_held_min 0.99\n")
+
+
 # POWER-UP
 
 def powerup_log(levels, held=0.0, finel=1.8, order=1):
