@@ -21,6 +21,16 @@ proc device {type x y args} {
     return $name
 }
 
+# The same, mirrored left to right: drain strip on the right, source on the left
+proc device_mirrored {type x y args} {
+    units internal
+    set name [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$args]
+    units microns
+    box 0 0 0 0
+    getcell $name h child 0 0 parent [um $x] [um $y]
+    return $name
+}
+
 proc mim {side x y {flip 0}} {
     units internal
     set name [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $side l $side]
@@ -174,12 +184,12 @@ via via2 25.6 16.0
 via via1 25.6 16.0
 rect metal3 25.35 15.75 25.85 16.25
 rect metal1 25.45 $rail_low 25.75 16.0
-rect metal1 25.45 $rail_low 71.6 $rail_high
+rect metal1 25.45 $rail_low 75.2 $rail_high
 
 # DRIVERS
-# Inverters from left to right: rst chain DR3 DR2 DR1, trk chain DT3 DT2 DT1.
-# Each output runs up a metal1 column at the inverter's left, and the next
-# stage of a chain sits 3.6 um to the left.
+# From left to right: rst chain DR3 DR2 and the NOR DR1, trk chain DT3 DT2 DT1.
+# Each output runs up a metal1 column at the gate's left, and the next stage
+# of a chain sits 3.6 um to the left.
 set vss_y 3.4;  set vdd_y 17.0;  set link_y 8.5
 proc inverter {x wn wp {track {}}} {
     set yn [expr {$::vss_y + $wn / 2.0 + 0.63}]
@@ -205,15 +215,54 @@ proc inverter {x wn wp {track {}}} {
         rect metal1 [expr {$x - 1.4}] [expr {min($track, $yp + 0.18)}] [expr {$x - 1.105}] [expr {max($track, $yp + 0.18)}]
     }
 }
+# NOR of rst (devices at x) and trkp (devices at x + 2.4). The trkp pair is
+# mirrored, so the PMOS stack's middle node joins two left strips on metal2 and
+# both trkp drains reach the output column on metal2.
+proc nor2 {x wn wp} {
+    set second [expr {$x + 2.4}]
+    set yn [expr {$::vss_y + $wn / 2.0 + 0.63}]
+    set yp [expr {$::vdd_y - $wp / 2.0 - 0.655}]
+    device nfet_01v8 $x $yn w $wn l 0.15 nf 1 botc 0 viagb 100
+    device pfet_01v8 $x $yp w $wp l 0.15 nf 1 topc 0 viagt 100
+    device_mirrored nfet_01v8 $second $yn w $wn l 0.15 nf 1 botc 0 viagb 100
+    device_mirrored pfet_01v8 $second $yp w $wp l 0.15 nf 1 topc 0 viagt 100
+    rect nwell $x [expr {$yp - $wp / 2.0 - 0.92}] $second [expr {$yp + $wp / 2.0 + 0.92}]
+
+    # sources to the rails
+    rect metal1 [expr {$x + 0.105}] $::vss_y [expr {$x + 0.335}] [expr {$yn - $wn / 2.0}]
+    rect metal1 [expr {$second - 0.335}] $::vss_y [expr {$second - 0.105}] [expr {$yn - $wn / 2.0}]
+    rect metal1 [expr {$x + 0.105}] [expr {$yp + $wp / 2.0}] [expr {$x + 0.335}] $::vdd_y
+
+    # gates
+    foreach column [list $x $second] {
+        rect metal1 [expr {$column - 0.145}] [expr {$yn + $wn / 2.0 + 0.005}] [expr {$column + 0.145}] [expr {$yp - $wp / 2.0 - 0.025}]
+    }
+
+    # middle of the PMOS stack
+    set middle [expr {$yp - $wp / 2.0 + 0.6}]
+    via via1 [expr {$x - 0.22}] $middle
+    via via1 [expr {$second - 0.22}] $middle
+    rect metal2 [expr {$x - 0.22}] [expr {$middle - 0.15}] [expr {$second - 0.22}] [expr {$middle + 0.15}]
+
+    # output column with the rst NMOS drain, then both trkp drains on metal2
+    rect metal1 [expr {$x - 1.4}] [expr {$yn - 0.27}] [expr {$x - 0.105}] [expr {$yn - 0.04}]
+    set upper [expr {$middle + 0.6}]
+    rect metal1 [expr {$x - 1.4}] [expr {$yn - 0.27}] [expr {$x - 1.17}] [expr {$upper + 0.16}]
+    foreach level [list $yn $upper] {
+        via via1 [expr {$second + 0.22}] $level
+        via via1 [expr {$x - 1.285}] $level
+        rect metal2 [expr {$x - 1.285}] [expr {$level - 0.15}] [expr {$second + 0.22}] [expr {$level + 0.15}]
+    }
+}
 proc link {from to} {
     rect metal1 [expr {$to - 0.145}] [expr {$::link_y - 0.15}] [expr {$from - 1.17}] [expr {$::link_y + 0.15}]
 }
 
 set dr3 52.5;  set dr2 56.1;  set dr1 59.7
-set dt3 63.3;  set dt2 66.9;  set dt1 70.5
+set dt3 66.9;  set dt2 70.5;  set dt1 74.1
 inverter $dr3 1.5 3 $rstp_y
 inverter $dr2 3 6 $rstn_y
-inverter $dr1 1 2
+nor2 $dr1 1 4
 inverter $dt3 2 4 $trkp_y
 inverter $dt2 1 2 $trkn_y
 inverter $dt1 1 2
@@ -221,6 +270,7 @@ link $dr1 $dr2
 link $dr2 $dr3
 link $dt1 $dt2
 link $dt2 $dt3
+rect metal1 [expr {$dr1 + 2.4 + 0.145}] [expr {$link_y - 0.15}] [expr {$dt3 - 1.17}] [expr {$link_y + 0.15}]
 rect metal1 [expr {$dr3 - 1.0}] [expr {$vdd_y - 0.2}] [expr {$dt1 + 1.0}] [expr {$vdd_y + 0.2}]
 
 # gate tracks from the switches to the driver outputs

@@ -10,8 +10,14 @@ XCREF1 vref vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCREF2 vref vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * RESET DRIVERS
-XDR1N rstb rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDR1P rstb rst vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* vx is reset from the moment the hold switch has opened (trkp high), not only
+* during rst, so behind a kept sample the pump's pulses drain into vref and vx
+* stays near it instead of swinging against vh through the open switch.
+XDR1NA rstb rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDR1NB rstb trkp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* series pair, twice the inverter's width
+XDR1PA rsts rst vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDR1PB rstb trkp rsts vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * drives 35 fF of switch gate
 XDR2N rstn rstb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XDR2P rstn rstb vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -205,11 +205,16 @@ def test_kept_shift_is_the_larger_side():
     assert result["shift_mv"] == pytest.approx(3.0, rel=1e-6)
 
 
+def test_kept_first_value_just_outside_the_extremes():
+    result = figures.figures_for("kept", kept_log(0.669638, 0.669636, 0.669474))
+    assert result["shift_mv"] == pytest.approx(0.164, rel=1e-6)
+
+
 def test_kept_refuses_missing_or_inconsistent_readings():
     with pytest.raises(figures.FigureError):
         figures.figures_for("kept", log_of([], [("opened", 1e-7), ("v_40ns", 1.0), ("v_held_max", 1.0)]))
     with pytest.raises(figures.FigureError):
-        figures.figures_for("kept", kept_log(1.0, 0.999, 0.998))
+        figures.figures_for("kept", kept_log(1.0, 0.998, 0.999))
     with pytest.raises(figures.FigureError):
         figures.figures_for("kept", "reading opened 1e-7\nreading v_40ns 1.0\n"
                                     "reading v_held_max 1.0o\nreading v_held_min 0.99\n")
