@@ -157,6 +157,12 @@ its identifier. The last column names the row or bench that covers it in
      - The power deck ties fine high and drives zero skew itself, as a stated
        exception to the rule that conditions reach decks only as parameters.
      - Row ``power_fine_range`` (``power.fine_latched`` at least 0.9).
+   * - LR-1
+     - Later cycles' skew moved a kept sample by up to 5.2 mV through 3.5 fF
+       from vx to vh.
+     - serious
+     - vx is reset once the hold switch opens.
+     - ``kept_shift`` row at every corner.
 
 Status after the second-cut pump
 --------------------------------

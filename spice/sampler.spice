@@ -10,9 +10,10 @@ XCREF1 vref vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCREF2 vref vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * RESET DRIVERS
-* vx is reset from the moment the hold switch has opened (trkp high), not only
-* during rst, so behind a kept sample the pump's pulses drain into vref and vx
-* stays near it instead of swinging against vh through the open switch.
+* A NOR with trkp keeps vx reset from the opening of the hold switch to the
+* end of rst, and for as long as a sample is kept. Behind a kept sample the
+* pump's pulses then drain into vref, where vx would otherwise swing with the
+* later cycles' skew and reach vh through the hold gate's 3.5 fF.
 XDR1NA rstb rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDR1NB rstb trkp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * series pair, twice the inverter's width

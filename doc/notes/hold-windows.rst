@@ -59,12 +59,14 @@ A full-scale step is within about 0.05 mV after 9 cycles at the slow
 corner, which is 0.05 ps in the wide range. A step of a few tens of mV is
 within about 0.1 mV after 7 cycles.
 
-The held output also moves by about 3.2 mV between odd and even cycles of
-``top``, at both corners, because top alternates the skew every cycle while
-a sample is held and vx feeds through to vh (design note "Sampler
-feedthrough and the extracted C_x"). The transfer, offset and ripple decks
-repeat the sample's own skew through the window, so every read of theirs
-follows a cycle at the same skew.
+When these reads were taken, the held output also moved by about 3.2 mV
+between odd and even cycles of ``top``, at both corners, because top
+alternates the skew every cycle while a sample is held and vx fed through to
+vh (design note "Sampler feedthrough and the extracted C_x"). vx is now reset
+while a sample is kept (design note "Held output following the later
+cycles"). The transfer, offset and ripple decks repeat the sample's own skew
+through the window, so every read of theirs follows a cycle at the same
+skew.
 
 Windows now
 -----------

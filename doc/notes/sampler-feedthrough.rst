@@ -59,15 +59,8 @@ at 100 C stays small: 0.13 and 0.17 mV for the two skews from
 Fix
 ---
 
-Not fixed in the sampler. Moving vh's riser from beside the vx column to
-under the hold gate took the coupling from 5.4 to 3.5 fF and is kept. What
-remains needs a change outside the layout:
-
-- the pump's I_u re-centred on the extracted C_x, as it was on the
-  schematic's;
-- a hold switch that isolates vh better while open, for example two gates in
-  series with the middle node tied to vref while the switch is open. This
-  has not been tried.
-
-function_typ is listed in ``signoff/pending`` with these figures until one of
-them is made.
+Moving vh's riser from beside the vx column to under the hold gate took the
+coupling from 5.4 to 3.5 fF and is kept. vx is now reset as soon as the hold
+switch opens, so it no longer swings behind a kept sample (design note "Held
+output following the later cycles"). The pump's I_u has not been re-centred
+on the extracted C_x.

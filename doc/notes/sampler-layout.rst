@@ -17,7 +17,8 @@ Floorplan
   bar above the row joins the top plates.
 - C_hold and C_int sit side by side under them, with the reset switch, its
   dummy, the hold gate and its dummies in one row to their right, and the
-  six driver inverters beyond.
+  drivers beyond: the NOR of rst and trkp and two inverters in the reset
+  chain, three inverters in the hold chain.
 - Every MIM bottom plate reaches a metal4 vss line between the two rows. One
   stack takes it down to the metal1 rail that runs under the switch row and
   the drivers.
@@ -28,14 +29,16 @@ Floorplan
   outputs.
 - Stacks that carry metal3 keep at least 1.5 um from every bottom plate.
 
-The cell is 71.6 x 43.7 um (3129 um\ :sup:`2`), of which the MIM bottom
-plates take 1299 um\ :sup:`2`. The driver row makes the cell 22 um wider
-than the vref row, which leaves about 550 um\ :sup:`2` empty above it.
+The cell is 75.2 x 43.7 um (3286 um\ :sup:`2`), of which the MIM bottom
+plates take 1299 um\ :sup:`2`. The driver row makes the cell 26 um wider
+than the vref row, which leaves about 640 um\ :sup:`2` empty above it.
 
 Devices are drawn as in ``spice/sampler.spice``, except that the wide ones
 are folded: the reset switch is 4 fingers of 7 um, its dummy 2 of 7 um, the
-hold NMOS 2 of 3 um and the hold PMOS 2 of 6 um. Every device has the
-generator's guard ring. NMOS rings go to vss, driver PMOS rings to vddd and
+hold NMOS 2 of 3 um and the hold PMOS 2 of 6 um. The NOR's trkp pair is
+drawn mirrored, so the middle node of its PMOS stack joins two left strips
+on metal2, and an nwell bridge merges the two PMOS wells (nwell.2a). Every
+device has the generator's guard ring. NMOS rings go to vss, driver PMOS rings to vddd and
 the hold gate's PMOS rings to vdda.
 
 .. list-table:: Ports
@@ -102,7 +105,7 @@ and an LVS match.
 Extracted wiring
 ----------------
 
-``signoff extract signoff/sampler.toml sampler`` gives 192 fF of wiring
+``signoff extract signoff/sampler.toml sampler`` gives 200 fF of wiring
 capacitance in the cell (``sampler.wiring_fF``), most of it on vref.
 
 .. list-table:: Wiring capacitance on the sampled nodes (fF)
