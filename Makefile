@@ -63,7 +63,7 @@ check: decks-check test signoff
 
 # Every bench at the three corners, one at a time, while designing
 corners: pump-merged
-	@for bench in top transfer offset ripple hold droop power stability sampler pump pfd; do \
+	@for bench in top transfer offset ripple hold droop kept power stability sampler pump pfd; do \
 	  for corner in tt slow fast; do $(SIGNOFF) sim signoff/ankjit.toml $$bench --corner $$corner; done; done
 
 # Stretch rows (500 MHz clocks) at the slow and fast corners; CI prints them at tt only
