@@ -244,11 +244,11 @@ def ripple():
 
 
 def kept_sample(title, length, reads, max_step=MAX_STEP, lead="-skew", change=0, spans=()):
-    """Four lead cycles, then the +skew sample is kept to the end while vx
-    keeps running behind the open switch: change more cycles at the lead's
-    skew, then -skew. reads is [(name, delay after the hold switch opens)],
-    and spans [(name, from, to)] gives the highest and lowest vout between two
-    such delays as NAME_max and NAME_min."""
+    """Four lead cycles, then the +skew sample is kept to the end while the
+    clocks run on, change more cycles at the lead's skew and then -skew.
+    reads is [(name, delay after the hold switch opens)], and spans
+    [(name, from, to)] gives the highest and lowest vout between two such
+    delays as NAME_max and NAME_min."""
     cycles = int(length / 2e-9) + 8
     skews = [lead] * 4 + ["skew"] + [lead] * change + ["-skew"] * (cycles - change)
     changes = [(f"{seconds(START)}+4*tclk-tclk/2", 1)]
@@ -285,8 +285,8 @@ def droop():
 
 def kept():
     # The later cycles repeat the kept skew for 80 ns, past the 40 ns reading,
-    # and then run at the other end of the range, so what vx does behind the
-    # open switch shows at vout as a step after the first reading.
+    # and then run at the other end of the range, so anything that follows
+    # their skew shows at vout after the first reading.
     return kept_sample("Ankjit kept sample under moving skew bench", 1.1e-6,
                        [("v_40ns", 40e-9)], DROOP_STEP, lead="skew", change=KEPT_CHANGE,
                        spans=[("v_held", 40e-9, 1040e-9)])

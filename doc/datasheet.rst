@@ -6,9 +6,9 @@ Ankjit converts the skew between a reference clock (ref) and a measured clock
 PFD turns the skew into up and down pulses. A reset charge pump integrates
 their difference on vx, which carries a 250 fF MIM integrating capacitor and,
 through the closed hold switch, a 100 fF MIM hold capacitor. The hold switch
-opens before ref falls, vx and the hold capacitor are then reset to vref, and
-the next cycle starts clean. A unity-gain buffer on the quiet analog rail
-drives the held value into the ADC.
+opens before ref falls, vx is then reset to vref, and the hold capacitor is
+reset with it when the switch closes again. A unity-gain buffer on the quiet
+analog rail drives the held value into the ADC.
 
 The held output is
 
@@ -76,14 +76,17 @@ Operation
 
 All times are from the rising edge of ref at 250 MHz. The PFD's reset pulse
 is near 150 ps, so there is no dead zone. The hold switch opens at about
-1.0 ns, after the charge on vx has settled. The reset phase (rst) runs from
-about 2.1 to 3.0 ns, and the hold switch closes again at about 2.2 ns, so the
-hold capacitor is reset with vx.
+1.0 ns, after the charge on vx has settled, and the reset switch closes about
+0.3 ns later. The reset phase (rst) runs from about 2.1 to 3.0 ns, the hold
+switch closes again at about 2.2 ns, so the hold capacitor is reset with vx,
+and the reset of vx ends with rst.
 
 The hold pin is sampled on the rising edge of ref. When it is sampled high,
 that cycle's sample is kept: the hold switch opens as usual and stays open.
 The sample stays on vout until 2.2 ns after the first rising edge of ref that
-samples hold low, when the hold switch closes for the reset. A host must
+samples hold low, when the hold switch closes for the reset. While a sample
+is kept, vx stays reset and the pump's pulses drain into vref, so the sample
+does not follow the skew of the later cycles: KEPT_FIGURES. A host must
 therefore keep hold high until its ADC has finished acquiring, and must have
 released it for one edge before the next sample it wants to keep.
 
@@ -159,7 +162,7 @@ buffer are not drawn yet.
      - extracted, with each device's parallel fingers merged into one
        multiplied instance (``make pump-merged``)
    * - sampler
-     - 3129
+     - 3286
      - extracted
 
 .. image:: pfd_layout.png
