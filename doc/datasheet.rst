@@ -86,7 +86,11 @@ that cycle's sample is kept: the hold switch opens as usual and stays open.
 The sample stays on vout until 2.2 ns after the first rising edge of ref that
 samples hold low, when the hold switch closes for the reset. While a sample
 is kept, vx stays reset and the pump's pulses drain into vref, so the sample
-does not follow the skew of the later cycles: KEPT_FIGURES. A host must
+does not follow the skew of the later cycles. In the ``kept`` bench of the CI
+run of 7eac1ef (pfd, pump and sampler extracted, a cycle at +200 or -200 ps
+kept at 100 C, the later cycles moving to the other end of the range after
+80 ns), vout stayed within 0.41, 0.64 and 0.36 mV of its value 40 ns after
+the hold for 1 us, at tt, slow and fast. A host must
 therefore keep hold high until its ADC has finished acquiring, and must have
 released it for one edge before the next sample it wants to keep.
 
@@ -101,14 +105,15 @@ The pump's bias lines carry several picofarads of bypass fed by 20 to 80 uA,
 so they need 348 to 473 ns after the rails come up (387 ns at tt, scratch
 runs with the clocks stopped, design note "Bias start-up"). Until then the
 held output is not valid. In the power-up run (``powerup`` bench in the CI
-run of f3bceaf, clocks running from the middle of the supply ramp at
+run of 7eac1ef, clocks running from the middle of the supply ramp at
 +100 ps, one sample kept every 13 cycles for 220 cycles, pfd, pump and
 sampler extracted, truncation tolerance 1) the held output stayed within
-0.5 mV of its final value from cycle 158 at tt, 145 at the slow corner and
-106 at the fast one. The tt count carries about 0.6 mV of numerical wander
-in the last samples; a copy of the deck with a hundredfold tighter charge
-tolerance read 106 cycles there on the pump schematic. At the end of the
-ramp the hold and range latches read clear at every corner.
+0.5 mV of its final value from cycle 132 at tt and at the slow corner and
+106 at the fast one. The tt samples still wander by up to 0.45 mV (cycle 171
+reads 0.34 mV above its neighbours). In an earlier run such wander went away
+in a copy of the deck with a hundredfold tighter charge tolerance; this run's
+was not checked that way. At the end of the ramp the hold and range latches
+read clear at every corner.
 Firmware must discard the samples of the first microsecond after power-up and release
 hold once before the first sample it keeps.
 

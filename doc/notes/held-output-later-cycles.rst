@@ -118,8 +118,9 @@ Figures with the fix
 --------------------
 
 From ``signoff sim signoff/ankjit.toml BENCH --corner C``, pfd, pump and
-sampler extracted, bias and buffer schematic. The "before" column is the CI
-run of f3bceaf except for ``kept``, which is the table above.
+sampler extracted, bias and buffer schematic, and the same in the CI run of
+7eac1ef. The "before" column is the CI run of f3bceaf except for ``kept``,
+which is the table above.
 
 .. list-table::
    :header-rows: 1
@@ -132,7 +133,7 @@ run of f3bceaf except for ``kept``, which is the table above.
    * - kept_shift (mV, +200 and -200 ps)
      - 0.41, 0.23
      - 0.64, 0.39
-     - FAST_KEPT
+     - 0.36, 0.19
      - see above
    * - top span error (%)
      - 11.12
@@ -144,6 +145,11 @@ run of f3bceaf except for ``kept``, which is the table above.
      - 0.901, 3.00
      - 1.026, 4.28
      -
+   * - transfer gains, wide and fine (mV/ps)
+     - 0.986, 3.96
+     - 0.892, 3.03
+     - 1.016, 4.23
+     - 0.976, 3.86 (tt), 0.847, 2.87 (slow), 1.004, 4.14 (fast)
    * - settle (mV, worst of +-200 ps)
      - 0.03
      - 0.14
@@ -152,5 +158,5 @@ run of f3bceaf except for ``kept``, which is the table above.
    * - droop at 100 C (mV, worst of +-200 ps)
      - 0.16
      - 0.17
-     - FAST_DROOP
+     - 0.17
      - 0.17, 0.23, 0.16

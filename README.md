@@ -13,21 +13,21 @@ Ankjit is an on-chip timing-jitter monitor for a processor die on SKY130 at 1.8 
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit f3bceaf with an empty HOME, which ended SIGNOFF OPEN for the whole circuit and the sampler and SIGNOFF PASS for the pfd and the pump, with exit 0. The pfd, the pump and the sampler are simulated from their extracted layouts, the pump through a netlist of Magic's extraction with each device's parallel fingers merged into one multiplied instance (`make pump-merged`); the bias block and the buffer are schematics, and the routes between blocks carry estimated loads. Decks that read the pump's charge run at a truncation tolerance of 2 (the power-up deck at 1), because ngspice's default put up to 20 mV of error on a pump pulse (design note "Pump charge wrong by up to 20 mV at ngspice's default tolerance"). Rows that are not met are listed, with their reasons, in `signoff/pending`.
+Every figure below comes from one run, `.ci/run` on a clean clone of commit 7eac1ef with an empty HOME, which ended SIGNOFF OPEN for the whole circuit and the sampler and SIGNOFF PASS for the pfd and the pump, with exit 0. The pfd, the pump and the sampler are simulated from their extracted layouts, the pump through a netlist of Magic's extraction with each device's parallel fingers merged into one multiplied instance (`make pump-merged`); the bias block and the buffer are schematics, and the routes between blocks carry estimated loads. Decks that read the pump's charge run at a truncation tolerance of 2 (the power-up deck at 1), because ngspice's default put up to 20 mV of error on a pump pulse (design note "Pump charge wrong by up to 20 mV at ngspice's default tolerance"). Rows that are not met are listed, with their reasons, in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Met |
 |---|---|---|---|---|---|
-| function_typ (span error) | at most 18% | 11.7% | | | yes |
-| function (span error) | at most 18% | 11.7% | 37.1% | 8.65% | no |
-| gain_wide | 0.9 to 1.3 mV/ps | 0.976 | 0.847 | 1.004 | no |
-| gain_fine | 3.6 to 5.2 mV/ps | 3.861 | 2.875 | 4.138 | no |
-| residual_wide | at most 3 ps | 9.00 | 27.4 | 14.7 | no |
-| residual_fine | at most 1 ps | 6.22 | 10.1 | 9.40 | no |
-| offset (30 samples, tt) | within 15 ps | -28.1 to +23.4 (mean -2.33, sigma 8.59) | | | no |
-| ripple, worst of 6 cases | at most 5 ps p-p | 15.6 | 27.2 | 13.8 | no (4 of 18 cases met) |
-| settle | at most 2 mV | 0.69 | 0.64 | 0.69 | yes |
-| droop (100 C) | at most 2 mV | 0.17 | 0.23 | 0.16 | yes |
-| power (fine range) | at most 2 mW | 3.456 | | | no |
+| function_typ (span error) | at most 18% | 11.1% | | | yes |
+| function (span error) | at most 18% | 11.1% | 31.8% | 6.75% | no |
+| gain_wide | 0.9 to 1.3 mV/ps | 0.986 | 0.892 | 1.016 | no |
+| gain_fine | 3.6 to 5.2 mV/ps | 3.959 | 3.027 | 4.231 | no |
+| residual_wide | at most 3 ps | 7.70 | 10.1 | 15.7 | no |
+| residual_fine | at most 1 ps | 5.14 | 5.89 | 8.65 | no |
+| offset (30 samples, tt) | within 15 ps | -26.4 to +21.4 (mean -2.53, sigma 7.97) | | | no |
+| ripple, worst of 6 cases | at most 5 ps p-p | 14.9 | 22.7 | 14.2 | no (4 of 18 cases met) |
+| settle | at most 2 mV | 0.03 | 0.14 | 0.08 | yes |
+| droop (100 C) | at most 2 mV | 0.16 | 0.17 | 0.17 | yes |
+| power (fine range) | at most 2 mW | 3.470 | | | no |
 | stability, 0.6 and 1.1 V | at least 60 deg | 72.9 | 74.6 | 67.8 | yes |
 | model_track, spectrum | 2%, 1% | not built | | | no |
 | logic_bench, logic_reset, flow_* | 0 | not built | | | no |
@@ -36,7 +36,8 @@ Project rows (signoff/ankjit.toml, and one row for each drawn block in its own c
 
 | Row | Limit | tt | slow | fast | Met |
 |---|---|---|---|---|---|
-| powerup (cycles to a valid held output) | at most 30 | 158 | 145 | 106 | no |
+| kept_shift (100 C, later cycles moving to the other end of the range) | at most 2 mV | 0.41 | 0.64 | 0.36 | yes |
+| powerup (cycles to a valid held output) | at most 30 | 132 | 132 | 106 | no |
 | pfd_reset_pulse (extracted pfd) | 100 to 250 ps | 192 | 244 | 166 | yes |
 | pfd_width_error (extracted pfd) | at most 1 ps | 0.60 | 0.93 | 0.88 | yes |
 | pfd timing windows, hold and fine latches (extracted pfd) | cycle timing | in window | in window | in window | yes |
@@ -60,9 +61,9 @@ Project rows (signoff/ankjit.toml, and one row for each drawn block in its own c
 
 The pump bench gives no figure at tt and slow: the drawn pump loses one of its 150 ps up pulses at 1.7 V (in the fine range at tt, in the wide range at slow), and its figure script refuses a run in which a pulse was on for under half its width, because the zero-skew, memory and kick cases then read as met with no pulse to measure (design note "Pump layout").
 
-Each drawn block passes DRC in both decks and LVS in its own configuration, and the planted faults are caught: ref and meas swapped at the pfd (whole circuit), a missing via on the sampler's hold gate, missing vias between the pump's P bias diode and ibp, and a pfd master's clocked pull-down wired to the wrong net. Stretch rows (500 MHz) are printed and gate nothing: the pfd's reset leaves no room for a pulse at 2 ns, so transfer, offset and ripple read nonsense there, and those runs keep ngspice's default tolerance; settle (0.49 mV), droop (0.16 mV) and power (2.38 mW) are at tt.
+Each drawn block passes DRC in both decks and LVS in its own configuration, and the planted faults are caught: ref and meas swapped at the pfd (whole circuit), a missing via on the sampler's hold gate, missing vias between the pump's P bias diode and ibp, and a pfd master's clocked pull-down wired to the wrong net. Stretch rows (500 MHz) are printed and gate nothing: the pfd's reset leaves no room for a pulse at 2 ns, so transfer, offset and ripple read nonsense there, and those runs keep ngspice's default tolerance; settle (0.10 mV), droop (0.15 mV) and power (2.40 mW) are at tt.
 
-The run took 90.3 minutes of wall time and 549.0 CPU-minutes (user and system time) on eight cores, against the 150 CPU-minutes that CI should take; it is listed in `signoff/pending` as `ci_time`. Eight runs at once slow each other down: `top` at tt took 281 s in this run, where the same deck took 148 s beside one other run (design note "Pump layout"). On a two-core machine the run would therefore take roughly 275 CPU-minutes and 140 minutes of wall time, an estimate from that one deck, over CI's 120 minutes. Against the run of 4a65dc0 (602.6 CPU-minutes, 87.1 minutes), shorter hold windows in the transfer, offset and ripple decks (design note "Hold windows of the sampled decks") and a 500 ps step cap in the droop deck took off about a quarter of the clock cycles that the whole-circuit decks simulate, while the extracted pump added 20 to 30% to each whole-circuit run and the power-up deck, now at truncation tolerance 1, runs about 18 minutes per corner and sets the wall time at the end of the run.
+The run took 31.2 minutes of wall time and 179.3 CPU-minutes (user and system time) on eight cores, against the 150 CPU-minutes that CI should take; it is listed in `signoff/pending` as `ci_time`. On a two-core machine it would take roughly 90 minutes, an estimate from the CPU time alone, within CI's 120. Against the run of f3bceaf (549.0 CPU-minutes, 90.3 minutes) the CPU time fell to a third: the power-up deck took at most 291 s a corner (about 18 minutes before) and `top` at most 136 s (281 s at tt before). Between the two runs the sampler's reset was changed to start when the hold switch opens (design note "Held output following the later cycles") and the `kept` bench was added; why the runs became this much shorter was not traced.
 
 ## Use
 
