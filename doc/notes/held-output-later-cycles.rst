@@ -85,14 +85,15 @@ halves of the hold gate are off. The reset switch then closes two gate
 delays after the hold switch opens and stays closed until rst falls, or for
 as long as a sample is kept. Behind a kept sample the pump's pulses drain
 through the reset switch into vref. The mean of vx above vref over a cycle is
-then the pulse charge times the reset resistance over the period, which is
-the reset switch's time constant (about 0.1 ns at tt and 0.5 ns at slow) over
-the 1.7 ns that vx used to sit at its level.
+then the pulse charge times the reset resistance over the period. Against the
+old mean, that is the reset switch's time constant (about 0.1 ns at tt and
+0.5 ns at slow) over the 1.7 ns that vx used to sit at its level.
 
 In a probed copy of the ``top`` deck at fast, trk fell at 0.84 ns, trkp rose
 at 1.04 ns and the reset switch's gate at 1.16 ns, against rst at 2.14 ns.
-Behind a kept sample vx moved by at most 36 mV there and was back within
-0.4 ns, and vh by at most 0.7 mV. The 3.5 fF is still drawn, so vh still
+In the reads of two cycles behind a kept sample (at 0, 0.3, 0.5, 0.7, 1.0,
+1.5, 2.0, 3.0 and 3.5 ns), vx stood at most 36 mV from vref and was within
+1 mV of it from 1.5 ns, and vh moved by at most 0.9 mV. The 3.5 fF is still drawn, so vh still
 sees the reset step of its own cycle, as before, now about 0.3 ns after trk
 falls instead of at 2.1 ns.
 
