@@ -77,7 +77,9 @@ Operation
 All times are from the rising edge of ref at 250 MHz. The PFD's reset pulse
 is near 150 ps, so there is no dead zone. The hold switch opens at about
 1.0 ns, after the charge on vx has settled, and the reset switch closes about
-0.3 ns later. The reset phase (rst) runs from about 2.1 to 3.0 ns, the hold
+0.3 ns later (0.32 ns in a probed copy of the ``top`` deck at the fast corner,
+extracted, design note "Held output following the later cycles"). The reset
+phase (rst) runs from about 2.1 to 3.0 ns, the hold
 switch closes again at about 2.2 ns, so the hold capacitor is reset with vx,
 and the reset of vx ends with rst.
 
