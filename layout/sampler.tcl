@@ -12,24 +12,18 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # The kit's generators and via helpers read the box in internal units.
-proc device {type x y args} {
+proc place_device {orientation type x y args} {
     units internal
     set name [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$args]
     units microns
     box 0 0 0 0
-    getcell $name child 0 0 parent [um $x] [um $y]
+    getcell $name {*}$orientation child 0 0 parent [um $x] [um $y]
     return $name
 }
+proc device {type x y args} { return [place_device {} $type $x $y {*}$args] }
 
-# The same, mirrored left to right: drain strip on the right, source on the left
-proc device_mirrored {type x y args} {
-    units internal
-    set name [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$args]
-    units microns
-    box 0 0 0 0
-    getcell $name h child 0 0 parent [um $x] [um $y]
-    return $name
-}
+# Mirrored left to right: drain strip on the right, source on the left
+proc device_mirrored {type x y args} { return [place_device h $type $x $y {*}$args] }
 
 proc mim {side x y {flip 0}} {
     units internal
