@@ -7,7 +7,9 @@ PFD turns the skew into up and down pulses. A reset charge pump integrates
 their difference on vx, which carries a 250 fF MIM integrating capacitor and,
 through the closed hold switch, a 100 fF MIM hold capacitor. The hold switch
 opens before ref falls, vx is then reset to vref, and the hold capacitor is
-reset with it when the switch closes again. A unity-gain buffer on the quiet
+reset with it when the switch closes again. A small share of the previous
+cycle remains on vx, more at the slow corner, and is part of the residual.
+A unity-gain buffer on the quiet
 analog rail drives the held value into the ADC.
 
 The held output is
@@ -18,7 +20,7 @@ The held output is
    C_x = C_{int} + C_{hold} + C_{par}
 
 so the gain is set by the pump current and the MIM capacitors. The fine pin
-turns on three more equal pump legs, which multiplies the gain by four.
+turns on three more equal pump legs, which multiplies the pump current by four.
 
 Pins
 ----
@@ -117,7 +119,8 @@ in a copy of the deck with a hundredfold tighter charge tolerance; this run's
 was not checked that way. At the end of the ramp the hold and range latches
 read clear at every corner.
 Firmware must discard the samples of the first microsecond after power-up and release
-hold once before the first sample it keeps.
+hold once before the first sample it keeps. It must also discard the first
+samples after the clocks start, after power-up or after any clock stop.
 
 Capture range
 -------------
@@ -125,7 +128,10 @@ Capture range
 A meas edge that leads ref by more than the capture range falls inside the
 reset phase and is lost, so that cycle reads above the top of the output
 range. ``make capture`` held leads of 250 to 1100 ps, each after a run at
-zero skew (schematic, sampler extracted):
+zero skew, on an earlier circuit (pfd and pump schematics, sampler
+extracted); the table has not been rerun since. Its slow row is withdrawn:
+in a later run of the whole circuit at the slow corner a 450 ps lead was
+read as a lead, not as over range, so no slow figure is given.
 
 .. list-table::
    :header-rows: 1
@@ -136,15 +142,9 @@ zero skew (schematic, sampler extracted):
    * - tt
      - 750 ps (0.296 V)
      - 900 ps (1.332 V)
-   * - slow
-     - 350 ps (0.528 V)
-     - 450 ps (1.404 V)
    * - fast
      - 900 ps (0.254 V)
      - 1100 ps (1.273 V)
-
-Leads beyond the range and lags of 250 and 500 ps drive vout outside
-0.55 to 1.15 V, and the next cycle is clean.
 
 Layout
 ------
@@ -182,9 +182,11 @@ Bad input
 ---------
 
 - A missing meas edge leaves up on until rst. That cycle clips at the top of
-  the output range and the next cycle is clean.
-- A skew beyond the range drives vx until the pump runs out of headroom. The
-  output clips and recovers on the next cycle.
+  the output range. The next cycle is spoiled too and must be discarded.
+- A skew beyond the range drives vx until the pump runs out of headroom.
+  Skews a little beyond the range do not clip and cannot be told from valid
+  samples. The cycle after an over-range skew is spoiled too and must be
+  discarded.
 - A meas edge that leads ref by more than the capture range falls inside rst
   and is lost, so that cycle reads as positive full scale. Firmware must
   treat a sample at either end of the scale as over range.

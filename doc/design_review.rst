@@ -163,6 +163,13 @@ its identifier. The last column names the row or bench that covers it in
      - serious
      - vx is reset once the hold switch opens.
      - ``kept_shift`` row at every corner.
+   * - LR-2
+     - The datasheet claimed clean cycles after a reset, a missing edge and
+       an over-range skew, and a fourfold gain; the pending list blamed the
+       drive chain.
+     - minor
+     - Claims narrowed; reasons name the previous cycle's share.
+     - Datasheet.
 
 Status after the second-cut pump
 --------------------------------
