@@ -170,6 +170,12 @@ its identifier. The last column names the row or bench that covers it in
      - minor
      - Claims narrowed; reasons name the previous cycle's share.
      - Datasheet.
+   * - LR-3
+     - At ff, 1.7 V and 100 C the span error read 19.7% against 18%: idle
+       legs' P cascodes conduct at the top of vx's range.
+     - serious
+     - Open; three attempts in its design note.
+     - Row ``function_fast_low``.
 
 Status after the second-cut pump
 --------------------------------
