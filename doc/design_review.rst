@@ -176,6 +176,12 @@ its identifier. The last column names the row or bench that covers it in
      - serious
      - Open; three attempts in its design note.
      - Row ``function_fast_low``.
+   * - LR-4
+     - At ff, 1.7 V and 100 C the wide gain read 0.872 mV/ps against 0.9,
+       from the same cause as LR-3.
+     - serious
+     - Open; the attempts of LR-3.
+     - Row ``gain_wide_fast_low``.
 
 Status after the second-cut pump
 --------------------------------

@@ -5,7 +5,9 @@ The specification's ranges cross at ff transistors, 1.7 V on both rails and
 100 C, with the passives low. The main-function row (held span against
 nominal gain, at most 18%) is judged there by the project's row
 ``function_fast_low`` (``top`` bench at the fast corner with both rails at
-1.7 V). It is missed and listed in ``signoff/pending``. Three attempts are
+1.7 V), and the wide gain (0.9 to 1.3 mV/ps) by ``gain_wide_fast_low``
+(``transfer`` bench, wide range, at the same crossing). Both are missed and
+listed in ``signoff/pending``, with the same cause. Three attempts are
 recorded below; the one drawn met the row but broke the pump's DC match of
 up and down, and none is kept. The pump is as before them:
 
@@ -217,6 +219,10 @@ longer cascode, DC only.** Legs with 36 cascode fingers of the diode's
 Standard-threshold cascodes of L = 0.25 um with XPDCASB at 1.5 / 0.7 or
 1.5 / 0.5 um left the sources too little headroom: I_u fell to 620 and
 521 uA at the slow corner and up less down reached -13.4 and -27.1%.
+
+The transfer bench was not run on the attempts; the drawn attempt's top
+bench read 0.950 mV/ps wide at the crossing, where the pump as it stands
+reads 0.883 on the top bench and 0.872 on the transfer bench.
 
 What remains
 ------------
