@@ -184,3 +184,15 @@ met, with no margin left, so a change to the buffer must rerun this crossing.
      - 82.7 / 82.5
      - 50.0 to 51.3
      - 33.4
+
+Whole circuit
+-------------
+
+Fast and hot at the low supply is also judged on the whole circuit, in CI,
+by two project rows at the fast corner with both rails at 1.7 V: the ``top``
+bench's span error (``function_fast_low``, 18%) and the ``transfer`` bench's
+wide gain (``gain_wide_fast_low``, 0.9 to 1.3 mV/ps). In ``.ci/run`` on a
+clean clone of 459049e (pfd, pump and sampler extracted) they read 19.7% and
+0.872 mV/ps, both missed and listed in ``signoff/pending``. The idle legs'
+P cascodes conduct at the top of vx's range there (design note "Pump
+headroom at the low supply, fast and hot").

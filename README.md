@@ -13,7 +13,7 @@ Ankjit is an on-chip timing-jitter monitor for a processor die on SKY130 at 1.8 
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit 7eac1ef with an empty HOME, which ended SIGNOFF OPEN for the whole circuit and the sampler and SIGNOFF PASS for the pfd and the pump, with exit 0. The pfd, the pump and the sampler are simulated from their extracted layouts, the pump through a netlist of Magic's extraction with each device's parallel fingers merged into one multiplied instance (`make pump-merged`); the bias block and the buffer are schematics, and the routes between blocks carry estimated loads. Decks that read the pump's charge run at a truncation tolerance of 2 (the power-up deck at 1), because ngspice's default put up to 20 mV of error on a pump pulse (design note "Pump charge wrong by up to 20 mV at ngspice's default tolerance"). Rows that are not met are listed, with their reasons, in `signoff/pending`.
+Every figure below comes from one run, `.ci/run` on a clean clone of commit 459049e with an empty HOME, which ended SIGNOFF OPEN for the whole circuit and the sampler and SIGNOFF PASS for the pfd and the pump, with exit 0. The pfd, the pump and the sampler are simulated from their extracted layouts, the pump through a netlist of Magic's extraction with each device's parallel fingers merged into one multiplied instance (`make pump-merged`); the bias block and the buffer are schematics, and the routes between blocks carry estimated loads. Decks that read the pump's charge run at a truncation tolerance of 2 (the power-up deck at 1), because ngspice's default put up to 20 mV of error on a pump pulse (design note "Pump charge wrong by up to 20 mV at ngspice's default tolerance"). Rows that are not met are listed, with their reasons, in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Met |
 |---|---|---|---|---|---|
@@ -37,6 +37,8 @@ Project rows (signoff/ankjit.toml, and one row for each drawn block in its own c
 | Row | Limit | tt | slow | fast | Met |
 |---|---|---|---|---|---|
 | kept_shift (100 C, later cycles moving to the other end of the range) | at most 2 mV | 0.41 | 0.64 | 0.36 | yes |
+| function_fast_low (span error, fast corner at 1.7 V) | at most 18% | | | 19.7% | no |
+| gain_wide_fast_low (fast corner at 1.7 V) | 0.9 to 1.3 mV/ps | | | 0.872 | no |
 | powerup (cycles to a valid held output) | at most 30 | 132 | 132 | 106 | no |
 | pfd_reset_pulse (extracted pfd) | 100 to 250 ps | 192 | 244 | 166 | yes |
 | pfd_width_error (extracted pfd) | at most 1 ps | 0.60 | 0.93 | 0.88 | yes |
@@ -63,7 +65,7 @@ The pump bench gives no figure at tt and slow: the drawn pump loses one of its 1
 
 Each drawn block passes DRC in both decks and LVS in its own configuration, and the planted faults are caught: ref and meas swapped at the pfd (whole circuit), a missing via on the sampler's hold gate, missing vias between the pump's P bias diode and ibp, and a pfd master's clocked pull-down wired to the wrong net. Stretch rows (500 MHz) are printed and gate nothing: the pfd's reset leaves no room for a pulse at 2 ns, so transfer, offset and ripple read nonsense there, and those runs keep ngspice's default tolerance; settle (0.10 mV), droop (0.15 mV) and power (2.40 mW) are at tt.
 
-The run took 31.2 minutes of wall time and 179.3 CPU-minutes (user and system time) on eight cores, against the 150 CPU-minutes that CI should take; it is listed in `signoff/pending` as `ci_time`. On a two-core machine it would take roughly 90 minutes, an estimate from the CPU time alone, within CI's 120. Against the run of f3bceaf (549.0 CPU-minutes, 90.3 minutes) the CPU time fell to a third: the power-up deck took at most 291 s a corner (about 18 minutes before) and `top` at most 136 s (281 s at tt before). Between the two runs the sampler's reset was changed to start when the hold switch opens (design note "Held output following the later cycles") and the `kept` bench was added; why the runs became this much shorter was not traced.
+The run took 36.8 minutes of wall time and 231.5 CPU-minutes (user and system time) on eight cores, against the 150 CPU-minutes that CI should take; it is listed in `signoff/pending` as `ci_time`. On a two-core machine it would take roughly 116 minutes, an estimate from the CPU time alone, close to CI's 120. The run of 7eac1ef, with the same circuit, took 179.3 CPU-minutes and 31.2 minutes; the two rows added since at ff, 1.7 V and 100 C (design note "Pump headroom at the low supply, fast and hot") run one `top` and one `transfer` deck, 73 and 231 s of wall time on one thread each, and the rest of the rise was not traced. The run of f3bceaf took 549.0 CPU-minutes; the drop to 7eac1ef came with the sampler's reset from the hold switch's opening (design note "Held output following the later cycles") and was not traced either.
 
 ## Use
 
