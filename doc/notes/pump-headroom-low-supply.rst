@@ -30,15 +30,16 @@ up and down, and none is kept. The pump is as before them:
 Splitting the loss
 ------------------
 
-Scratch copies of the top deck at the crossing, with one block at a time fed
-from its own 1.9 V rail and the rest at 1.7 V, located the loss (wide gain,
+Scratch copies of the top deck at the crossing (pfd, pump and sampler
+extracted), with one block at a time fed from its own 1.9 V rail and the
+rest at 1.7 V, located the loss (wide gain,
 mV/ps): all at 1.7 V 0.883; sampler at 1.9 V 0.886; bias and buffer at
 1.9 V 0.882; pfd and pump at 1.9 V 1.023. On the pump schematic, moving only
 the current path (sources, switches, cascodes and the P bias diodes) to
 1.9 V raised the wide gain from 0.887 to 1.050 with the drive chain still at
 1.7 V. The loss is in the pump's P current path, not in its drivers.
 
-Probing vx and the leg currents of the same deck (pump schematic) over the
+Probing vx and the leg currents of the same deck (pump schematic, pfd and sampler extracted) over the
 +150 and -150 ps cycles:
 
 .. list-table:: Charge into vx over a cycle and capacitance it saw, pump schematic
@@ -123,7 +124,7 @@ at L = 0.7 um:
      - 25.8 / 10.5
      - -3.13% / -1.45%
 
-The ``top`` deck with the pump schematic (wide gain, mV/ps):
+The ``top`` deck with the pump schematic, pfd and sampler extracted (wide gain, mV/ps):
 
 .. list-table:: ``top``, pump schematic, wide gain (mV/ps)
    :header-rows: 1
